@@ -1,0 +1,42 @@
+CELLS := ramp_source ramp_string ramp_buffer_p ramp_buffer_n column
+XSCHEMRC := xschem/xschemrc
+NETLISTS := $(CELLS:%=build/spice/%.spice)
+
+.PHONY: all netlists rtl clean
+
+all: netlists rtl
+
+netlists: $(NETLISTS)
+
+# xschem exits 1 with no netlist where HOME has no .xschem, so make one first
+build/spice/%.spice: xschem/%.sch $(wildcard xschem/*.sym) $(wildcard xschem/*.sch)
+	@mkdir -p build/spice $(HOME)/.xschem
+	xschem -n -s -q -x --tcl 'set undo_type memory' --rcfile $(XSCHEMRC) -o build/spice $<
+	@test -s $@
+
+rtl: build/rtl/mrss_cosim.vvp
+
+build/rtl/mrss_cosim.vvp: rtl/mrss_control.sv tb/mrss_cosim.sv
+	@mkdir -p build/rtl
+	iverilog -g2012 -o $@ $^
+
+clean:
+	rm -rf build
+
+.PHONY: test unit signoff line
+
+unit:
+	python3 -m pytest -q tests
+
+# every configuration in signoff/, the locked limits files aside
+signoff: all
+	@for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
+	  signoff run $$config || exit 1; \
+	done
+
+test: all unit signoff
+
+# one channel run at tt, about 25 minutes on one core
+line: all
+	signoff sim signoff/oloramp.toml channel --corner tt --out build/line
+	@grep '^code_line2_' build/line/spec/channel/tt/post.log

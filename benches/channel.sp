@@ -1,0 +1,241 @@
+Oloramp channel, five columns converting two consecutive lines
+
+* One transient of four lines. Line 0 runs at trim code 128 and measures the span of RAMP0
+* over exactly 256 counts against the held step from RAMP0 to RAMP1. The code that the trim
+* DAC's law (a fixed base plus the code) gives for span = step is set at count 5 of line 1.
+* Lines 1 and 2 convert with it and are judged; their codes are read during the line after
+* each. Only one transient can run, because the co-simulated logic cannot restart.
+
+.include ../spice/ramp_generator.sp
+.include ../spice/column_wires.sp
+.include ../spice/bus_wires.sp
+.include ../spice/control_drivers.sp
+
+.param period=100n edge=2n lsb={0.25/256}
+.param reset_level=1.4 pixel_edge={3*period}
+.param level0=3.5 level1=259.5 level2=511.25 level3=512.75 level4=991.5
+
+* SUPPLIES AND BIAS
+vsupply vdd 0 {vdd}
+vramp vdd vdd_ramp 0
+vlogic vdd vdd_logic 0
+vcolumn0 vdd vdd_column0 0
+vcolumn1 vdd vdd_column1 0
+vcolumn2 vdd vdd_column2 0
+vcolumn3 vdd vdd_column3 0
+vcolumn4 vdd vdd_column4 0
+ibias vdd ibias 4u
+vreference vref_source 0 0.4
+rreference vref_source vref 100
+cibias ibias 0 1p
+
+* CLOCK AND RESET
+vclock clock_source 0 pulse(0 {vdd} 0 {edge} {edge} {period/2-edge} {period})
+rclock clock_source clock 200
+cclock clock 0 20f
+vreset reset_source 0 pwl(0 0 {3.3*period} 0 {3.3*period+edge} {vdd})
+rreset reset_source reset 200
+creset reset 0 20f
+
+* TRIM PINS
+* the search alters these sources, starting from code 128
+vtrim0 trim0_source 0 0
+vtrim1 trim1_source 0 0
+vtrim2 trim2_source 0 0
+vtrim3 trim3_source 0 0
+vtrim4 trim4_source 0 0
+vtrim5 trim5_source 0 0
+vtrim6 trim6_source 0 0
+vtrim7 trim7_source 0 {vdd}
+rtrim0 trim0_source trim0 1k
+rtrim1 trim1_source trim1 1k
+rtrim2 trim2_source trim2 1k
+rtrim3 trim3_source trim3 1k
+rtrim4 trim4_source trim4 1k
+rtrim5 trim5_source trim5 1k
+rtrim6 trim6_source trim6 1k
+rtrim7 trim7_source trim7 1k
+
+* PIXEL MODELS
+* source followers with 5 kOhm output resistance on 1 pF of column line, stepping from
+* reset during counts 17 to 20 and back during counts 285 to 288 of every line
+vpixel0 pixel0_source 0 pulse({reset_level} {reset_level-level0*lsb} {4*period+17*period} {pixel_edge} {pixel_edge} {265*period} {288*period})
+vpixel1 pixel1_source 0 pulse({reset_level} {reset_level-level1*lsb} {4*period+17*period} {pixel_edge} {pixel_edge} {265*period} {288*period})
+vpixel2 pixel2_source 0 pulse({reset_level} {reset_level-level2*lsb} {4*period+17*period} {pixel_edge} {pixel_edge} {265*period} {288*period})
+vpixel3 pixel3_source 0 pulse({reset_level} {reset_level-level3*lsb} {4*period+17*period} {pixel_edge} {pixel_edge} {265*period} {288*period})
+vpixel4 pixel4_source 0 pulse({reset_level} {reset_level-level4*lsb} {4*period+17*period} {pixel_edge} {pixel_edge} {265*period} {288*period})
+rpixel0 pixel0_source pix0 5k
+rpixel1 pixel1_source pix1 5k
+rpixel2 pixel2_source pix2 5k
+rpixel3 pixel3_source pix3 5k
+rpixel4 pixel4_source pix4 5k
+cline0 pix0 0 1p
+cline1 pix1 0 1p
+cline2 pix2 0 1p
+cline3 pix3 0 1p
+cline4 pix4 0 1p
+
+* CONTROL BLOCK
+.model to_logic adc_bridge in_low={vdd/2} in_high={vdd/2}
+.model to_pins dac_bridge out_low=0 out_high={vdd} t_rise=1n t_fall=1n
+.model to_number dac_bridge out_low=0 out_high=1 t_rise=1n t_fall=1n
+.model control d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/mrss_cosim.vvp"]
+aadc [clock reset cmp0 cmp1 cmp2 cmp3 cmp4] [clock_d reset_d cmp0_d cmp1_d cmp2_d cmp3_d cmp4_d] to_logic
+acontrol [clock_d reset_d cmp0_d cmp1_d cmp2_d cmp3_d cmp4_d]
++ [run_d az_d azo_d eq_d strobe_d done_d
++ sel0_3_d sel0_2_d sel0_1_d sel0_0_d sel1_3_d sel1_2_d sel1_1_d sel1_0_d
++ sel2_3_d sel2_2_d sel2_1_d sel2_0_d sel3_3_d sel3_2_d sel3_1_d sel3_0_d
++ sel4_3_d sel4_2_d sel4_1_d sel4_0_d
++ code0_9_d code0_8_d code0_7_d code0_6_d code0_5_d code0_4_d code0_3_d code0_2_d code0_1_d code0_0_d
++ code1_9_d code1_8_d code1_7_d code1_6_d code1_5_d code1_4_d code1_3_d code1_2_d code1_1_d code1_0_d
++ code2_9_d code2_8_d code2_7_d code2_6_d code2_5_d code2_4_d code2_3_d code2_2_d code2_1_d code2_0_d
++ code3_9_d code3_8_d code3_7_d code3_6_d code3_5_d code3_4_d code3_3_d code3_2_d code3_1_d code3_0_d
++ code4_9_d code4_8_d code4_7_d code4_6_d code4_5_d code4_4_d code4_3_d code4_2_d code4_1_d code4_0_d]
++ control
+apins [run_d az_d azo_d eq_d strobe_d
++ sel0_0_d sel0_1_d sel0_2_d sel0_3_d sel1_0_d sel1_1_d sel1_2_d sel1_3_d
++ sel2_0_d sel2_1_d sel2_2_d sel2_3_d sel3_0_d sel3_1_d sel3_2_d sel3_3_d
++ sel4_0_d sel4_1_d sel4_2_d sel4_3_d]
++ [run_b az_b azo_b eq_b strobe_b
++ sel0_0_b sel0_1_b sel0_2_b sel0_3_b sel1_0_b sel1_1_b sel1_2_b sel1_3_b
++ sel2_0_b sel2_1_b sel2_2_b sel2_3_b sel3_0_b sel3_1_b sel3_2_b sel3_3_b
++ sel4_0_b sel4_1_b sel4_2_b sel4_3_b] to_pins
+anumbers [az_d
++ code0_0_d code0_1_d code0_2_d code0_3_d code0_4_d code0_5_d code0_6_d code0_7_d code0_8_d code0_9_d
++ code1_0_d code1_1_d code1_2_d code1_3_d code1_4_d code1_5_d code1_6_d code1_7_d code1_8_d code1_9_d
++ code2_0_d code2_1_d code2_2_d code2_3_d code2_4_d code2_5_d code2_6_d code2_7_d code2_8_d code2_9_d
++ code3_0_d code3_1_d code3_2_d code3_3_d code3_4_d code3_5_d code3_6_d code3_7_d code3_8_d code3_9_d
++ code4_0_d code4_1_d code4_2_d code4_3_d code4_4_d code4_5_d code4_6_d code4_7_d code4_8_d code4_9_d]
++ [az_logic
++ code0_0 code0_1 code0_2 code0_3 code0_4 code0_5 code0_6 code0_7 code0_8 code0_9
++ code1_0 code1_1 code1_2 code1_3 code1_4 code1_5 code1_6 code1_7 code1_8 code1_9
++ code2_0 code2_1 code2_2 code2_3 code2_4 code2_5 code2_6 code2_7 code2_8 code2_9
++ code3_0 code3_1 code3_2 code3_3 code3_4 code3_5 code3_6 code3_7 code3_8 code3_9
++ code4_0 code4_1 code4_2 code4_3 code4_4 code4_5 code4_6 code4_7 code4_8 code4_9] to_number
+
+* CONTROL DRIVERS
+xdriver_run run_b run vdd_logic 0 control_driver
+xdriver_az az_b az vdd_logic 0 control_driver
+xdriver_azo azo_b azo vdd_logic 0 control_driver
+xdriver_eq eq_b eq vdd_logic 0 control_driver
+xdriver_strobe strobe_b strobe vdd_logic 0 control_driver
+xdriver_sel0_0 sel0_0_b sel0_0 vdd_logic 0 control_driver
+xdriver_sel0_1 sel0_1_b sel0_1 vdd_logic 0 control_driver
+xdriver_sel0_2 sel0_2_b sel0_2 vdd_logic 0 control_driver
+xdriver_sel0_3 sel0_3_b sel0_3 vdd_logic 0 control_driver
+xdriver_sel1_0 sel1_0_b sel1_0 vdd_logic 0 control_driver
+xdriver_sel1_1 sel1_1_b sel1_1 vdd_logic 0 control_driver
+xdriver_sel1_2 sel1_2_b sel1_2 vdd_logic 0 control_driver
+xdriver_sel1_3 sel1_3_b sel1_3 vdd_logic 0 control_driver
+xdriver_sel2_0 sel2_0_b sel2_0 vdd_logic 0 control_driver
+xdriver_sel2_1 sel2_1_b sel2_1 vdd_logic 0 control_driver
+xdriver_sel2_2 sel2_2_b sel2_2 vdd_logic 0 control_driver
+xdriver_sel2_3 sel2_3_b sel2_3 vdd_logic 0 control_driver
+xdriver_sel3_0 sel3_0_b sel3_0 vdd_logic 0 control_driver
+xdriver_sel3_1 sel3_1_b sel3_1 vdd_logic 0 control_driver
+xdriver_sel3_2 sel3_2_b sel3_2 vdd_logic 0 control_driver
+xdriver_sel3_3 sel3_3_b sel3_3 vdd_logic 0 control_driver
+xdriver_sel4_0 sel4_0_b sel4_0 vdd_logic 0 control_driver
+xdriver_sel4_1 sel4_1_b sel4_1 vdd_logic 0 control_driver
+xdriver_sel4_2 sel4_2_b sel4_2 vdd_logic 0 control_driver
+xdriver_sel4_3 sel4_3_b sel4_3 vdd_logic 0 control_driver
+
+* RAMP GENERATOR AND BUSES
+xramp vdd_ramp 0 ibias vref trim0 trim1 trim2 trim3 trim4 trim5 trim6 trim7 run
++ bus0 bus1 bus2 bus3 ramp_generator
+xbus0 bus0 ramp0 bus_wire
+xbus1 bus1 ramp1 bus_wire
+xbus2 bus2 ramp2 bus_wire
+xbus3 bus3 ramp3 bus_wire
+
+* COLUMNS
+xcolumn0 vdd_column0 0 ibias vref pix0 ramp0 ramp1 ramp2 ramp3 sel0_0 sel0_1 sel0_2 sel0_3 az azo eq strobe cmp0 x0 rsel0 column
+xcolumn1 vdd_column1 0 ibias vref pix1 ramp0 ramp1 ramp2 ramp3 sel1_0 sel1_1 sel1_2 sel1_3 az azo eq strobe cmp1 x1 rsel1 column
+xcolumn2 vdd_column2 0 ibias vref pix2 ramp0 ramp1 ramp2 ramp3 sel2_0 sel2_1 sel2_2 sel2_3 az azo eq strobe cmp2 x2 rsel2 column
+xcolumn3 vdd_column3 0 ibias vref pix3 ramp0 ramp1 ramp2 ramp3 sel3_0 sel3_1 sel3_2 sel3_3 az azo eq strobe cmp3 x3 rsel3 column
+xcolumn4 vdd_column4 0 ibias vref pix4 ramp0 ramp1 ramp2 ramp3 sel4_0 sel4_1 sel4_2 sel4_3 az azo eq strobe cmp4 x4 rsel4 column
+xwires0 x0 rsel0 pix0 cmp0 column_wires
+xwires1 x1 rsel1 pix1 cmp1 column_wires
+xwires2 x2 rsel2 pix2 cmp2 column_wires
+xwires3 x3 rsel3 pix3 cmp3 column_wires
+xwires4 x4 rsel4 pix4 cmp4 column_wires
+
+.control
+set num_threads=1
+save v(vdd) v(az_logic) v(pix0) v(pix1) v(pix2) v(pix3) v(pix4) v(ramp0) v(ramp1) v(ramp2) v(ramp3)
++ v(code0_0) v(code0_1) v(code0_2) v(code0_3) v(code0_4) v(code0_5) v(code0_6) v(code0_7) v(code0_8) v(code0_9)
++ v(code1_0) v(code1_1) v(code1_2) v(code1_3) v(code1_4) v(code1_5) v(code1_6) v(code1_7) v(code1_8) v(code1_9)
++ v(code2_0) v(code2_1) v(code2_2) v(code2_3) v(code2_4) v(code2_5) v(code2_6) v(code2_7) v(code2_8) v(code2_9)
++ v(code3_0) v(code3_1) v(code3_2) v(code3_3) v(code3_4) v(code3_5) v(code3_6) v(code3_7) v(code3_8) v(code3_9)
++ v(code4_0) v(code4_1) v(code4_2) v(code4_3) v(code4_4) v(code4_5) v(code4_6) v(code4_7) v(code4_8) v(code4_9)
++ i(vcolumn0) i(vramp)
+
+* LINE TIMING
+* count 0 of line 0 starts on the first rising clock edge after reset, at 4 periods
+* the trim DAC is a base of 512 steps plus the code
+let period = 100e-9
+let first = 4 * period
+let line = 288 * period
+let base = 512
+let code0 = 128
+
+* TRIM LINE 0
+let halt = first + line + 5 * period
+stop when time > $&halt
+tran 20n 97.9u
+let from = first + 31 * period
+let to = from + 256 * period
+let held = first + 29 * period
+meas tran vdd_level find v(vdd) at=$&held
+meas tran start0 find v(ramp0) at=$&from
+meas tran end0 find v(ramp0) at=$&to
+meas tran step0 find v(ramp1) at=$&held
+let span0 = end0 - start0
+let step0 = step0 - start0
+let code1 = floor((base + code0) * step0 / span0 - base + 0.5)
+let code1 = code1 * (code1 > 0) * (code1 < 256) + 255 * (code1 > 255)
+
+let code = code1
+let weight = 1
+let bit = 0
+while bit < 8
+  let level = vdd_level * (floor(code / weight) - 2 * floor(code / (2 * weight)))
+  alter vtrim$&bit dc = $&level
+  let weight = 2 * weight
+  let bit = bit + 1
+end
+
+* JUDGED LINES 1 AND 2
+* a stop condition stays armed after it fires, so it is deleted before the resume
+delete all
+resume
+echo "trim_code = $&code1"
+let from = first + line + 31 * period
+let to = from + 256 * period
+let held = first + line + 29 * period
+meas tran start1 find v(ramp0) at=$&from
+meas tran end1 find v(ramp0) at=$&to
+meas tran step1 find v(ramp1) at=$&held
+let trimmed_span_error_lsb = abs((end1 - start1) - (step1 - start1)) / ((step1 - start1) / 256)
+echo "trimmed_span_error_lsb = $&trimmed_span_error_lsb"
+
+* TABLE
+let qcolumn = integ(i(vcolumn0))
+let qramp = integ(i(vramp))
+linearize v(az_logic) v(pix0) v(pix1) v(pix2) v(pix3) v(pix4) v(ramp0) v(ramp1) v(ramp2) v(ramp3)
++ v(code0_0) v(code0_1) v(code0_2) v(code0_3) v(code0_4) v(code0_5) v(code0_6) v(code0_7) v(code0_8) v(code0_9)
++ v(code1_0) v(code1_1) v(code1_2) v(code1_3) v(code1_4) v(code1_5) v(code1_6) v(code1_7) v(code1_8) v(code1_9)
++ v(code2_0) v(code2_1) v(code2_2) v(code2_3) v(code2_4) v(code2_5) v(code2_6) v(code2_7) v(code2_8) v(code2_9)
++ v(code3_0) v(code3_1) v(code3_2) v(code3_3) v(code3_4) v(code3_5) v(code3_6) v(code3_7) v(code3_8) v(code3_9)
++ v(code4_0) v(code4_1) v(code4_2) v(code4_3) v(code4_4) v(code4_5) v(code4_6) v(code4_7) v(code4_8) v(code4_9)
++ qcolumn qramp
+set wr_singlescale
+set wr_vecnames
+wrdata channel.dat az_logic pix0 pix1 pix2 pix3 pix4 ramp0 ramp1 ramp2 ramp3 qcolumn qramp
++ code0_0 code0_1 code0_2 code0_3 code0_4 code0_5 code0_6 code0_7 code0_8 code0_9
++ code1_0 code1_1 code1_2 code1_3 code1_4 code1_5 code1_6 code1_7 code1_8 code1_9
++ code2_0 code2_1 code2_2 code2_3 code2_4 code2_5 code2_6 code2_7 code2_8 code2_9
++ code3_0 code3_1 code3_2 code3_3 code3_4 code3_5 code3_6 code3_7 code3_8 code3_9
++ code4_0 code4_1 code4_2 code4_3 code4_4 code4_5 code4_6 code4_7 code4_8 code4_9
+.endc
+.end

@@ -1,0 +1,161 @@
+Design failures
+===============
+
+Each note gives what failed, why, and what was changed. Figures are from schematic simulations
+at tt unless a note says otherwise.
+
+Standard PMOS pairs have no headroom at VREF
+--------------------------------------------
+
+The plan put pfet_01v8 in the comparator preamp and in the PMOS-input buffers. At 0.5 uA a
+pfet_01v8 of W=4 L=2 needs about 1.1 V of gate drive, so with its gate at 0.40 V the tail node
+sits near 1.5 V and the tail device has about 0.1 V left at 1.62 V. The same holds for the
+integrator pair (gates at 0.40 V) and the string's reference amplifier. We use pfet_01v8_lvt in
+these four places, with the n-well tied to the pair's source. The mismatch constant rises from
+5.86 to 10.89 mV um, which the offset budget must now carry.
+
+Buffers need more current than planned
+--------------------------------------
+
+The two-stage buffers settle a 20 pF bus within 0.25 LSB one count after five columns switch
+onto it only with about 112 uA in the second stage, because gm/Id stays near 20 there. Each
+buffer draws 135 to 150 uA against 80 uA planned, and the generator 751 uA against 500 uA
+planned (limit 1 mA).
+
+Integrating capacitor reduced to 16 pF
+--------------------------------------
+
+With 20 pF and 2.5 kOhm segments the held buses were about 0.1 mV from their starts at count 12
+after a full sweep, on the limit. The capacitor is 16 pF (four 4 pF MIM plates), which gives a
+121 ns recovery time constant and leaves at most 25 uV at count 12. The ramp current scales to
+about 0.16 uA.
+
+Trim DAC units
+--------------
+
+Binary weights made of single devices of different width gave a lopsided trim range (-17% to
++30%), and splitting a unit into fingers at L=4 stops ngspice with "Vsat not positive". The DAC
+is one W=2 L=4 unit repeated with m on two lines (a unit line and a sixteenth line) above a
+fixed base.
+
+Ramp current drifted across corners
+-----------------------------------
+
+With a base of 45 units the trim bench found no code at ss_cold (span 21% short at code 255)
+nor at ff_hot (span too long at code 1). The ramp current passed through two mirrors made of
+devices of different width in moderate inversion (W=1.57 against W=4, and W=1 against W=10),
+whose ratio moves with process and temperature. Both mirrors are now built from identical
+units (the reference device copied as it is, and a sink of one W=1 L=4 unit against a diode of
+ten), which left a spread of -15% to +5% of span against the step. The base is now 32 units,
+so the trim covers about 20% each way in steps of 0.16%.
+
+Trim bits lost to switch leakage
+--------------------------------
+
+Once the string step was right at ff_hot (next note), the trim bench found no code there within
+0.5 LSB (best 1.08 LSB). The lower DAC line gave about half its designed weight at 85 C,
+because its units carried only 2.4 nA against the leakage of minimum-length bit switches. Every
+DAC unit now carries four times the current (the sink mirror is 1:40 instead of 1:10) and the
+bit switches are L=0.5. The trim bench then finds a code at every corner: 122 at tt, 221 at
+ss_cold, 201 at ss_hot and 37 at ff_hot, each within 0.15 LSB.
+
+Loops at the fast hot corner
+----------------------------
+
+At ff_hot the integrator had 29 degrees of phase margin held and 37 running, the buffers about
+50, and the held step read 0.287 V instead of 0.250 V. At 1.98 V the control node of the
+string's reference amplifier sat above its own tail, so one input device went into triode, the
+loop lost its gain and the string current rose by 15%. That extra current came out of the
+integrator's output stage and left its second stage with 17 uA, which halved its gain and
+moved the nulling zero into the right half plane. The reference amplifier now has a longer pair
+and mirror and its output devices run at about 0.4 V overdrive, the integrator's output stage
+carries 180 uA with a matching second stage and a 3 kOhm nulling resistor, and both buffers have
+larger Miller capacitors and nulling resistors. Every loop now has at least 62 degrees at every
+corner and the step is 0.2515 V at ff_hot.
+
+RUN fought its own buffer
+-------------------------
+
+The first channel run converted nothing: RUN sat at 0.32 V and the ramp never started. Inside
+ramp_source the buffered copy of RUN was a net named run, which xschem keeps apart from the
+port RUN but SPICE, being case-insensitive, joins to it. The cell's own inverter pair then
+latched its input against the control driver. The block bench had driven RUN from an ideal
+source through 1 kOhm, which won the fight. The net is now run_on, and no schematic has two
+names that differ only in case.
+
+Replica stack did not converge at ss
+------------------------------------
+
+The operating point of the column failed at ss_cold and ss_hot (NaN on every node), so the
+offset, noise and start-up benches could not run there. The cause is the replica that biases
+the preamp's triode loads: nfet_01v8 at W=0.42 L=20 in series does not converge at ss, while
+L=18 does (lengths over 20 have no model). The eight replica devices are now L=18 each, 144 um
+in series against 148 um before.
+
+Integrator kick on VREF
+-----------------------
+
+When the loop returns to hold, the step on the summing node reaches VREF through the bench
+source and moves the string current, which left up to 174 uV on RAMP3 at count 12. The string
+takes VREF through a 50 kOhm and 2 pF filter.
+
+Auto-zero switch injection
+--------------------------
+
+The auto-zero switch on X left a step of -3.5 mV at X when it opened. A half-size dummy on X,
+driven by the inverted auto-zero signal, cuts this to +0.2 mV.
+
+Co-simulation port width
+------------------------
+
+With one 76-bit output port on the co-simulation top, ngspice hung for good at the first line
+end, and select bits above bit 31 were lost before it. ngspice's Icarus link keeps each port's
+value in one 32-bit word. mrss_cosim now has an output port for the control lines, one for the
+selects and one for each column's code, each 32 bits or fewer. Icarus also cannot be restarted
+by a second transient in the same ngspice process, so the channel bench changes its trim code
+with stop, alter and resume inside one transient.
+
+Comparator hysteresis from latch kickback
+-----------------------------------------
+
+The first offset bench swept the pixel downward and found +2.6 mV at the pixel for the nominal
+devices, while a sweep upward gave -1.4 mV. Each strobe kicks charge back onto the floating
+latch-side plates of the output offset storage capacitors, which leaves about 1.7 mV of
+hysteresis at X. A conversion always crosses with X rising, so the offset bench now sweeps in
+that direction, and the hysteresis appears in conversion as a fixed delay that the endpoint
+correction removes.
+
+Output latch loaded one side of the comparator
+----------------------------------------------
+
+With its inputs driven from ideal sources, the StrongARM latch decided at +15 mV, because the
+SR output latch loaded its two regenerating nodes unequally, depending on its own state. The
+decision then flipped back and forth over 2.7 mV of pixel input. Each regenerating node now
+drives two minimum inverters of its own, and the output latch takes the buffered nodes. The
+latch then decides at +0.56 mV, and the flips cover 0.8 mV. This adds 0.12 uA to the column.
+
+Offset bench read a solver glitch
+---------------------------------
+
+With a 1 ns step the solver sometimes threw the output latch into its other state for about
+1.5 ns during a close decision, and the offset bench took the first rise of CMP as the
+crossing. The figures from that bench (1.40 and 1.75 mV below) are not reliable. The bench now
+reads each strobe 45 ns after it rises, where the control block samples it.
+
+Residual offset over the limit
+------------------------------
+
+Thirty mismatch samples give 1.40 mV sigma at the pixel against 1.0 mV (offset bench, first cut
+of the column). Attempt 1 quadrupled the latch input pair (W=12 L=1) and doubled the
+cross-coupled devices. It gave 1.75 mV sigma and moved the nominal offset from -1.4 to
+-3.45 mV, so the latch's own offset is not the main term and the larger pair kicks back harder.
+The change was taken back. The row stays open.
+
+Noise estimate over the limit
+-----------------------------
+
+The noise bench at 85 C gives 525 uV against 450 uV: 356 uV at the decision, 327 uV sampled on
+X and 205 uV sampled across the storage capacitors. The first run read 231 mV because X and the
+latch-side plates floated at the operating point of the conversion state and saturated the
+preamp. A 1 TOhm path to VREF lost to junction leakage. The bench now holds these nodes with
+noiseless 1 GOhm resistors, well above their impedance in the band.

@@ -193,12 +193,12 @@ meas tran step0 find v(ramp1) at=$&held
 let span0 = end0 - start0
 let step0 = step0 - start0
 let code1 = floor((base + code0) * step0 / span0 - base + 0.5)
-let code1 = code1 * (code1 > 0) * (code1 < 256) + 255 * (code1 > 255)
+let code1 = code1 * (code1 gt 0) * (code1 lt 256) + 255 * (code1 gt 255)
 
 let code = code1
 let weight = 1
 let bit = 0
-while bit < 8
+while bit lt 8
   let level = vdd_level * (floor(code / weight) - 2 * floor(code / (2 * weight)))
   alter vtrim$&bit dc = $&level
   let weight = 2 * weight

@@ -80,16 +80,16 @@ tran 1n 29u 0 1n
 meas tran pixel_reset find v(pix) at=1u
 let strobe = 0
 let crossed = -1
-while strobe < 256
+while strobe lt 256
   let read = (32 + strobe) * 100n + 45n
   meas tran decision find v(cmp) at=$&read
-  if decision > 0.8
+  if decision gt 0.8
     let crossed = strobe
     break
   end
   let strobe = strobe + 1
 end
-if crossed < 0
+if crossed lt 0
   echo "Error: no strobe of the sweep read crossed"
 end
 let at = (32 + crossed) * 100n

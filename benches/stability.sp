@@ -4,7 +4,8 @@ Oloramp ramp generator loop gains
 * to its return node through a break: 1 GH and 1 F where that loop is open, a short
 * where it is closed. Loop gain is T = -v(return)/v(gate). Every bus carries its 20 pF
 * wire and five columns. In the running state the integrator has no DC feedback, so a
-* bench inductor from the summing node to TAP0 holds its operating point and opens at AC.
+* bench inductor from the summing node to TAP0 holds its operating point and opens at AC. In
+* the held state that path is 1e15 Ohm, and the loop closes through the hold switch alone.
 
 .include ../spice/ramp_generator.sp
 .include ../spice/bus_wires.sp
@@ -35,7 +36,8 @@ xbuffer2 vdd 0 ibias tap2_in out2_gate out2 ramp_buffer_n
 xbuffer3 vdd 0 ibias top_in out3_gate out3 ramp_buffer_n
 xwires 0 top_source top tap0 tap0_in tap1 tap1_in tap2 tap2_in top_in out0 out1 out2 out3
 + bus0 bus1 bus2 bus3 ramp_wires
-lhold sum tap0 {1e-12+running*1e9}
+lhold sum hold_path 1e9
+rhold hold_path tap0 {1e15-running*(1e15-1)}
 
 * BUS LOADS
 xbus0 bus0 far0 bus_wire

@@ -57,7 +57,7 @@ set code = 0
 set trial = 128
 set best_error = 1000
 set best_code = 0
-while $trial >= 1
+while $trial ge 1
   let try = $code + $trial
   set try = "$&try"
   alterparam code = $try
@@ -70,11 +70,11 @@ while $trial >= 1
   let step = bus1_held - bus0_held
   let span = bus0_end - bus0_start
   let error = abs(span - step) / (step / 256)
-  if error < $best_error
+  if error lt $best_error
     set best_error = "$&error"
     set best_code = $try
   end
-  if span <= step
+  if span le step
     set code = $try
   end
   let trial = floor($trial / 2)
@@ -85,7 +85,7 @@ end
 * the search never ran code + 1 when its last trial gave a span below the step
 let try = $code + 1
 set try = "$&try"
-if $try < 256
+if $try lt 256
   if $try ne $best_code
     alterparam code = $try
     reset
@@ -97,7 +97,7 @@ if $try < 256
     let step = bus1_held - bus0_held
     let span = bus0_end - bus0_start
     let error = abs(span - step) / (step / 256)
-    if error < $best_error
+    if error lt $best_error
       set best_error = "$&error"
       set best_code = $try
     end

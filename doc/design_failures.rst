@@ -83,6 +83,23 @@ latched its input against the control driver. The block bench had driven RUN fro
 source through 1 kOhm, which won the fight. The net is now run_on, and no schematic has two
 names that differ only in case.
 
+Channel codes over 2 LSB at tt
+------------------------------
+
+The first channel run that converted (first-cut comparator, before the loop and DAC changes)
+read codes 0, 260, 510, 510 and 994 for the levels 3.52, 259.5, 511.26, 512.77 and 991.5 on
+both judged lines, 2.45 LSB after endpoint correction against 2 LSB. Two things show in it:
+
+- The level at 3.5 LSB read 0. The comparator's systematic offset of that time, about -2 mV at
+  the pixel, moved every crossing about two counts early, which pushed the black end below the
+  first strobe. The endpoint line through that clipped code tilts every other error.
+- The levels at 511.26 and 512.77, which straddle the boundary between the PMOS-input and
+  NMOS-input buffers, read the same code, so RAMP2 starts about 1.5 LSB above where RAMP1 ends.
+
+The comparator's systematic offset is now about +0.4 mV (equal buffers on the latch outputs),
+and the generator's loops and trim DAC were changed since. The row stays open until a channel
+run of the present cells meets it at every corner.
+
 Replica stack did not converge at ss
 ------------------------------------
 
@@ -145,17 +162,32 @@ reads each strobe 45 ns after it rises, where the control block samples it.
 Residual offset over the limit
 ------------------------------
 
-Thirty mismatch samples give 1.40 mV sigma at the pixel against 1.0 mV (offset bench, first cut
-of the column). Attempt 1 quadrupled the latch input pair (W=12 L=1) and doubled the
-cross-coupled devices. It gave 1.75 mV sigma and moved the nominal offset from -1.4 to
--3.45 mV, so the latch's own offset is not the main term and the larger pair kicks back harder.
-The change was taken back. The row stays open.
+The offset bench (30 mismatch samples at tt) still misses the 1.0 mV limit after two attempts:
+
+- Attempt 1 quadrupled the latch input pair (W=12 L=1) and doubled the cross-coupled devices.
+  The bench of the time gave 1.75 mV sigma against 1.40 mV before, with a nominal offset moved
+  from -1.4 to -3.45 mV, so the larger pair kicks back harder. The change was taken back. Both
+  figures came from the bench that read solver glitches (note above).
+- Attempt 2 is the equal buffers on the latch outputs (kept). With the bench that reads each
+  strobe as the control block does, 28 samples cross between -4.9 and +1.7 mV (sigma 1.66 mV,
+  mean -0.49 mV), and two samples never read crossed within +8 mV of the reset level.
+
+The two samples past +8 mV point at the preamp. Its lvt pair has about 2.7 mV of offset sigma,
+and with a gain near 15 a three-sigma pair drives the output past its linear range while the
+offset is stored, which the plan had warned of for the standard device. The next attempt is a
+larger pair, sized with the lvt mismatch constant, checked against the preamp's linear range
+before the mismatch run. The row stays open.
 
 Noise estimate over the limit
 -----------------------------
 
-The noise bench at 85 C gives 525 uV against 450 uV: 356 uV at the decision, 327 uV sampled on
-X and 205 uV sampled across the storage capacitors. The first run read 231 mV because X and the
+The noise bench at 85 C gives 498 uV at tt, 460 uV at ss and 576 uV at ff_hot against 450 uV
+(the full signoff run recorded in the README). At tt the parts are 327 uV at the decision,
+323 uV sampled on X and 193 uV sampled across the storage capacitors. The sample on X is 1.4
+times the kT/C of its 431 fF, which points at noise from outside the switch, most likely the
+ramp buffers' bus noise through C_R. The contributions have not been broken down yet.
+The first run read 231 mV because X and the
 latch-side plates floated at the operating point of the conversion state and saturated the
-preamp. A 1 TOhm path to VREF lost to junction leakage. The bench now holds these nodes with
-noiseless 1 GOhm resistors, well above their impedance in the band.
+preamp. A 1 TOhm path to VREF lost to junction leakage, so the bench now holds these nodes with
+noiseless 1 GOhm resistors, well above their impedance in the band. No design attempt has been
+made on this row yet.

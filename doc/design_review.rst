@@ -21,7 +21,8 @@ that it is not covered yet; the rows named there are in ``signoff/oloramp.toml``
      - high
      - String current about 100 uA with 2.5 kOhm segments (150 ns); every bus within 0.1 LSB of its held start by
        count 12
-     - ``channel``: two consecutive lines, both judged, and each bus printed at counts 26 and 29
+     - ``channel``: two consecutive lines, both judged, each starting from buses that have just
+       swept (the trim line runs before them), and each bus printed at counts 26 and 29
        (``bus*_line*_count26``, ``bus*_line*_count29``)
    * - 2
      - A preamp slow enough for the noise budget lags 1.4 counts past a one-count head start, so code 256k+255
@@ -77,8 +78,8 @@ that it is not covered yet; the rows named there are in ``signoff/oloramp.toml``
      - A trim that matched the whole ramp run to the string step added D LSB to every end code
      - medium
      - Trim bench and model measure the span over exactly 256 counts
-     - ``trim`` (``span_error_lsb`` over 256 counts from the window start); ``channel`` uses the same measure
-       in its trim search
+     - ``trim`` (``span_error_lsb`` over 256 counts from one count after RUN rises); ``channel`` uses the
+       same measure in its trim line and prints ``trimmed_span_error_lsb`` on the first judged line
    * - 11
      - With the lowest channel level at code 32, a dead band at the start of segment 0 was invisible after
        endpoint correction

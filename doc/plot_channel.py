@@ -1,0 +1,42 @@
+"""Draws doc/channel_tt.png from the table that the channel bench writes (channel.dat)."""
+
+import sys
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from benches import measure  # noqa: E402
+
+
+def main():
+    if len(sys.argv) != 3:
+        raise SystemExit("usage: plot_channel.py CHANNEL_DAT OUTPUT_PNG")
+    table = measure.read_table(sys.argv[1])
+    times = [time * 1e6 for time in table["time"]]
+    figure, (buses, pixels) = plt.subplots(2, 1, sharex=True, figsize=(7, 4.5), dpi=90)
+
+    for bus in range(4):
+        buses.plot(times, table[f"ramp{bus}"], label=f"RAMP{bus}", linewidth=1)
+    buses.set_ylabel("bus (V)")
+    buses.legend(loc="upper left", fontsize=7, ncol=4)
+    buses.grid(alpha=0.3)
+
+    for column in range(5):
+        pixels.plot(times, table[f"pix{column}"], label=f"PIX{column}", linewidth=1)
+    pixels.set_ylabel("pixel (V)")
+    pixels.set_xlabel("time (us)")
+    pixels.legend(loc="lower left", fontsize=7, ncol=5)
+    pixels.grid(alpha=0.3)
+
+    figure.suptitle("Channel at tt, schematic: trim line, then two judged lines", fontsize=10)
+    figure.tight_layout()
+    figure.savefig(sys.argv[2])
+
+
+if __name__ == "__main__":
+    main()

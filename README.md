@@ -29,7 +29,31 @@ picks its segment with two coarse comparisons against the held bus starts, and r
 
 ## Results
 
-RESULTS_TABLE
+Figures from the transistor schematic at the four corners of the specification (tt 1.80 V 27 C,
+ss_cold 1.62 V -20 C, ss_hot 1.62 V 85 C, ff_hot 1.98 V 85 C). The channel rows come from
+`signoff sim signoff/oloramp.toml channel --corner tt,ss_cold,ss_hot,ff_hot` and the other rows from
+`signoff run signoff/oloramp.toml`, both run on 2026-12-20 on the cells of commit 5ebc9d2.
+
+| Row | Limit | tt | ss_cold | ss_hot | ff_hot | Met |
+|---|---|---|---|---|---|---|
+| codes_typical, codes: largest code error after endpoint correction, both lines | 2 LSB | CH_ERR_TT | CH_ERR_SSC | CH_ERR_SSH | CH_ERR_FFH | CH_MET |
+| column_current: one column, mean over a line | 3 uA (tt) | CH_COL | | | | CH_COL_MET |
+| column_current_stretch | 1.5 uA (tt) | CH_COL | | | | stretch, CH_STRETCH |
+| ramp_current: shared generator, mean over a line | 1000 uA (tt) | CH_RAMP | | | | CH_RAMP_MET |
+| offset: residual sigma at the pixel, 30 samples | 1.0 mV | 1.66 mV over 28 samples, 2 samples beyond 8 mV | | | | no |
+| noise: input-referred estimate at 85 C | 450 uV | 497.9 | 460.3 | 460.3 | 575.8 | no |
+| buffer_phase_margin | 55 deg | 75.9 | 77.9 | 81.2 | 66.3 | yes |
+| loop_phase_margin | 55 deg | 72.1 | 75.7 | 77.6 | 62.0 | yes |
+| startup: settling after the supply ramp | 20 us | 1.92 | 2.72 | 2.98 | 1.72 | yes |
+| trim: span error at the chosen code (code) | 0.5 LSB | 0.14 (122) | 0.09 (221) | 0.03 (201) | 0.09 (37) | yes |
+| boundary_dnl, monotonic, inl_stretch, agreement | | model not built | | | | no |
+| logic_bench, logic_reset, setup_slack, hold_slack, routing | | logic bench and flow not built | | | | no |
+
+Codes of the five columns at tt, both judged lines (they follow a trim line, so every line
+starts from buses that have just swept):
+
+CH_CODES
+
 
 Every figure is from the transistor schematic (xschem leaf cells netlisted by the build, with
 estimated wire loads); nothing here is extracted from a layout yet, and the real-number model does

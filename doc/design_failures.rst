@@ -97,8 +97,13 @@ both judged lines, 2.45 LSB after endpoint correction against 2 LSB. Two things 
   NMOS-input buffers, read the same code, so RAMP2 starts about 1.5 LSB above where RAMP1 ends.
 
 The comparator's systematic offset is now about +0.4 mV (equal buffers on the latch outputs),
-and the generator's loops and trim DAC were changed since. The row stays open until a channel
-run of the present cells meets it at every corner.
+and the generator's loops and trim DAC were changed since. The present cells read 1.76 LSB at
+tt and 0.90 LSB at ff_hot, but 7.40 LSB at ss_cold and 5.29 LSB at ss_hot (the CI run recorded
+in the README). At ss_cold the codes are 5, 263, 512, 512 and 1003. The held levels there are
+right (steps of 0.2490 V within 0.2 mV), but the top level reads about 8 codes above its place
+on the scale of that corner, and both boundary levels read the first code of segment 2. We
+have not yet found whether the top buffer loses headroom near 1.40 V at 1.62 V, or whether
+RAMP2 starts its sweep above its held level. The codes row stays open for these two corners.
 
 Replica stack did not converge at ss
 ------------------------------------

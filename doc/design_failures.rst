@@ -1,11 +1,16 @@
 Design failures
 ===============
 
-Each note gives what failed, why, and what was changed. Figures are from schematic simulations
-at tt unless a note says otherwise.
+Each note gives what failed, why, and what was changed. Every figure is from the schematic, at
+tt unless the note says otherwise, and each note names the run it came from. Runs named "block
+bench" were scratch decks around one cell during its first cut; they are not kept in the
+project, so their figures are history. The present figures are in the README, from the CI run
+recorded there.
 
 Standard PMOS pairs have no headroom at VREF
 --------------------------------------------
+
+*Run: block benches of the column and of the ramp generator (operating points at tt).*
 
 The plan put pfet_01v8 in the comparator preamp and in the PMOS-input buffers. At 0.5 uA a
 pfet_01v8 of W=4 L=2 needs about 1.1 V of gate drive, so with its gate at 0.40 V the tail node
@@ -17,6 +22,8 @@ these four places, with the n-well tied to the pair's source. The mismatch const
 Buffers need more current than planned
 --------------------------------------
 
+*Run: block bench of the ramp generator (first cut). The CI run in the README reads 786 uA for the generator after the later loop changes.*
+
 The two-stage buffers settle a 20 pF bus within 0.25 LSB one count after five columns switch
 onto it only with about 112 uA in the second stage, because gm/Id stays near 20 there. Each
 buffer draws 135 to 150 uA against 80 uA planned, and the generator 751 uA against 500 uA
@@ -24,6 +31,8 @@ planned (limit 1 mA).
 
 Integrating capacitor reduced to 16 pF
 --------------------------------------
+
+*Run: block bench of the ramp generator (first cut, two sweeps).*
 
 With 20 pF and 2.5 kOhm segments the held buses were about 0.1 mV from their starts at count 12
 after a full sweep, on the limit. The capacitor is 16 pF (four 4 pF MIM plates), which gives a
@@ -33,6 +42,8 @@ about 0.16 uA.
 Trim DAC units
 --------------
 
+*Run: block bench of the ramp generator (first cut, codes 0 and 255).*
+
 Binary weights made of single devices of different width gave a lopsided trim range (-17% to
 +30%), and splitting a unit into fingers at L=4 stops ngspice with "Vsat not positive". The DAC
 is one W=2 L=4 unit repeated with m on two lines (a unit line and a sixteenth line) above a
@@ -40,6 +51,8 @@ fixed base.
 
 Ramp current drifted across corners
 -----------------------------------
+
+*Run: ``signoff sim`` of the trim bench at the four corners, before and after the change.*
 
 With a base of 45 units the trim bench found no code at ss_cold (span 21% short at code 255)
 nor at ff_hot (span too long at code 1). The ramp current passed through two mirrors made of
@@ -52,6 +65,8 @@ so the trim covers about 20% each way in steps of 0.16%.
 Trim bits lost to switch leakage
 --------------------------------
 
+*Run: ``signoff sim`` of the trim bench at the four corners; the final codes are those of the CI run in the README.*
+
 Once the string step was right at ff_hot (next note), the trim bench found no code there within
 0.5 LSB (best 1.08 LSB). The lower DAC line gave about half its designed weight at 85 C,
 because its units carried only 2.4 nA against the leakage of minimum-length bit switches. Every
@@ -61,6 +76,8 @@ ss_cold, 201 at ss_hot and 37 at ff_hot, each within 0.15 LSB.
 
 Loops at the fast hot corner
 ----------------------------
+
+*Run: ``signoff sim`` of the stability and trim benches at the four corners before the change, and the CI run in the README after it. The 0.2515 V step is from an operating point at ff_hot.*
 
 At ff_hot the integrator had 29 degrees of phase margin held and 37 running, the buffers about
 50, and the held step read 0.287 V instead of 0.250 V. At 1.98 V the control node of the
@@ -76,6 +93,8 @@ corner and the step is 0.2515 V at ff_hot.
 RUN fought its own buffer
 -------------------------
 
+*Run: the first channel run at tt and a 4.5 us cut of it.*
+
 The first channel run converted nothing: RUN sat at 0.32 V and the ramp never started. Inside
 ramp_source the buffered copy of RUN was a net named run, which xschem keeps apart from the
 port RUN but SPICE, being case-insensitive, joins to it. The cell's own inverter pair then
@@ -85,6 +104,8 @@ names that differ only in case.
 
 Channel codes over 2 LSB at tt
 ------------------------------
+
+*Run: ``signoff sim`` of the channel bench at tt on the first-cut comparator, then the CI run in the README.*
 
 The first channel run that converted (first-cut comparator, before the loop and DAC changes)
 read codes 0, 260, 510, 510 and 994 for the levels 3.52, 259.5, 511.26, 512.77 and 991.5 on
@@ -108,6 +129,8 @@ RAMP2 starts its sweep above its held level. The codes row stays open for these 
 Replica stack did not converge at ss
 ------------------------------------
 
+*Run: the offset bench at ss_cold and ss_hot (nominal devices) and operating points of the stack alone.*
+
 The operating point of the column failed at ss_cold and ss_hot (NaN on every node), so the
 offset, noise and start-up benches could not run there. The cause is the replica that biases
 the preamp's triode loads: nfet_01v8 at W=0.42 L=20 in series does not converge at ss, while
@@ -117,6 +140,8 @@ in series against 148 um before.
 Integrator kick on VREF
 -----------------------
 
+*Run: block bench of the ramp generator (first cut).*
+
 When the loop returns to hold, the step on the summing node reaches VREF through the bench
 source and moves the string current, which left up to 174 uV on RAMP3 at count 12. The string
 takes VREF through a 50 kOhm and 2 pF filter.
@@ -124,11 +149,15 @@ takes VREF through a 50 kOhm and 2 pF filter.
 Auto-zero switch injection
 --------------------------
 
+*Run: block bench of the column (first cut, one line).*
+
 The auto-zero switch on X left a step of -3.5 mV at X when it opened. A half-size dummy on X,
 driven by the inverted auto-zero signal, cuts this to +0.2 mV.
 
 Co-simulation port width
 ------------------------
+
+*Run: a scratch deck of the control block in ngspice with ideal comparators, two lines.*
 
 With one 76-bit output port on the co-simulation top, ngspice hung for good at the first line
 end, and select bits above bit 31 were lost before it. ngspice's Icarus link keeps each port's
@@ -140,6 +169,8 @@ with stop, alter and resume inside one transient.
 Comparator hysteresis from latch kickback
 -----------------------------------------
 
+*Run: the offset bench at tt with nominal devices, swept each way.*
+
 The first offset bench swept the pixel downward and found +2.6 mV at the pixel for the nominal
 devices, while a sweep upward gave -1.4 mV. Each strobe kicks charge back onto the floating
 latch-side plates of the output offset storage capacitors, which leaves about 1.7 mV of
@@ -150,6 +181,8 @@ correction removes.
 Output latch loaded one side of the comparator
 ----------------------------------------------
 
+*Run: scratch copies of the offset bench with the latch inputs driven from ideal sources, nominal devices.*
+
 With its inputs driven from ideal sources, the StrongARM latch decided at +15 mV, because the
 SR output latch loaded its two regenerating nodes unequally, depending on its own state. The
 decision then flipped back and forth over 2.7 mV of pixel input. Each regenerating node now
@@ -159,6 +192,8 @@ latch then decides at +0.56 mV, and the flips cover 0.8 mV. This adds 0.12 uA to
 Offset bench read a solver glitch
 ---------------------------------
 
+*Run: scratch copies of the offset bench at tt, with a 1 ns and a 0.1 ns step.*
+
 With a 1 ns step the solver sometimes threw the output latch into its other state for about
 1.5 ns during a close decision, and the offset bench took the first rise of CMP as the
 crossing. The figures from that bench (1.40 and 1.75 mV below) are not reliable. The bench now
@@ -166,6 +201,8 @@ reads each strobe 45 ns after it rises, where the control block samples it.
 
 Residual offset over the limit
 ------------------------------
+
+*Run: the offset bench, 30 samples at tt; attempt 2 figures are those of the CI run in the README.*
 
 The offset bench (30 mismatch samples at tt) still misses the 1.0 mV limit after two attempts:
 
@@ -185,6 +222,8 @@ before the mismatch run. The row stays open.
 
 Noise estimate over the limit
 -----------------------------
+
+*Run: the noise bench in the CI run in the README.*
 
 The noise bench at 85 C gives 498 uV at tt, 460 uV at ss and 576 uV at ff_hot against 450 uV
 (the full signoff run recorded in the README). At tt the parts are 327 uV at the decision,

@@ -4,7 +4,7 @@ NETLISTS := $(CELLS:%=build/spice/%.spice)
 
 .PHONY: all netlists rtl clean
 
-all: netlists rtl
+all: netlists rtl layout
 
 netlists: $(NETLISTS)
 
@@ -40,3 +40,11 @@ test: all unit signoff
 line: all
 	signoff sim signoff/oloramp.toml channel --corner tt --out build/line
 	@grep '^code_line2_' build/line/spec/channel/tt/post.log
+
+# block benches at the crossings of the operating ranges, outside CI
+.PHONY: crossings
+crossings: all
+	signoff sim benches/crossings.toml stability startup trim comparator boundary \
+	  --corner ss_cold_passives_low,ff_hot_low_supply,ff_hot_passives_high --out build/crossings
+
+include layout/layout.mk

@@ -7,7 +7,13 @@ Oloramp input-referred noise estimate from .noise
 * is what the opening switches sample. Every band starts at 5.9 kHz, the corner of the
 * double sampling between auto-zero and a decision 27 us later, and each part is referred
 * to the pixel by the conversion-state gain at 10 kHz. The bench source resistors of the
-* pixel and the reference are noiseless, because their noise is not the channel's.
+* pixel and the reference are noiseless, because their noise is not the channel's. Each
+* analysis also writes its integrated noise device by device.
+*
+* The output offset storage opens four counts after the input switch and stores most of what
+* the input switch sampled on X. Three more columns, on their own held buses and bias, measure
+* the share that survives: one takes a small charge step on X just after the input switch
+* opens, one the same step after the storage opens, and one none.
 
 .include ../spice/ramp_generator.sp
 .include ../spice/bus_wires.sp
@@ -50,6 +56,44 @@ rfloat_x x vref 1e9 noisy=0
 rfloat_latch_x xcolumn.x2.in_x vref 1e9 noisy=0
 rfloat_latch_r xcolumn.x2.in_r vref 1e9 noisy=0
 
+* SHARE OF THE SAMPLE ON X
+.param period=100n edge=2n charge=0.5f width=5n
+vshare_reference share_vref 0 0.4
+ishare_bias vdd share_ibias 4u
+xshare_bias share_ibias share_ibias 0 0 sky130_fd_pr__nfet_01v8 W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725
+vshare_pixel share_pixel_source 0 1.4
+rshare_pixel share_pixel_source share_pix 5k
+cshare_line share_pix 0 1p
+vshare_bus0 share_bus0_source 0 0.40
+vshare_bus1 share_bus1_source 0 0.65
+vshare_bus2 share_bus2_source 0 0.90
+vshare_bus3 share_bus3_source 0 1.15
+rshare_bus0 share_bus0_source share_ramp0 200
+rshare_bus1 share_bus1_source share_ramp1 200
+rshare_bus2 share_bus2_source share_ramp2 200
+rshare_bus3 share_bus3_source share_ramp3 200
+cshare_bus0 share_ramp0 0 2p
+cshare_bus1 share_ramp1 0 2p
+cshare_bus2 share_ramp2 0 2p
+cshare_bus3 share_ramp3 0 2p
+vshare_az share_az_source 0 pwl(0 {vdd} {8*period} {vdd} {8*period+edge} 0)
+vshare_azo share_azo_source 0 pwl(0 {vdd} {12*period} {vdd} {12*period+edge} 0)
+vshare_eq share_eq_source 0 pwl(0 {vdd} {4.5*period} {vdd} {4.5*period+edge} 0)
+rshare_az share_az_source share_az 1k
+rshare_azo share_azo_source share_azo 1k
+rshare_eq share_eq_source share_eq 1k
+istep_early 0 share_x_early pulse(0 {charge/width} {8.2*period} 1n 1n {width} 1)
+istep_late 0 share_x_late pulse(0 {charge/width} {12.5*period} 1n 1n {width} 1)
+xshare_none vdd 0 share_ibias share_vref share_pix share_ramp0 share_ramp1 share_ramp2 share_ramp3 high low low low
++ share_az share_azo share_eq low share_cmp_none share_x_none share_rsel_none column
+xshare_early vdd 0 share_ibias share_vref share_pix share_ramp0 share_ramp1 share_ramp2 share_ramp3 high low low low
++ share_az share_azo share_eq low share_cmp_early share_x_early share_rsel_early column
+xshare_late vdd 0 share_ibias share_vref share_pix share_ramp0 share_ramp1 share_ramp2 share_ramp3 high low low low
++ share_az share_azo share_eq low share_cmp_late share_x_late share_rsel_late column
+xshare_wires_none share_x_none share_rsel_none share_pix share_cmp_none column_wires
+xshare_wires_early share_x_early share_rsel_early share_pix share_cmp_early column_wires
+xshare_wires_late share_x_late share_rsel_late share_pix share_cmp_late column_wires
+
 .control
 set num_threads=1
 
@@ -59,21 +103,44 @@ let conversion_gain = mag(v(xcolumn.x2.out_x) - v(xcolumn.x2.out_r))
 let x_gain = mag(v(x))
 echo "conversion_gain = $&conversion_gain"
 echo "x_gain = $&x_gain"
-noise v(xcolumn.x2.out_x, xcolumn.x2.out_r) vpixel dec 20 5.9k 10g
+noise v(xcolumn.x2.out_x, xcolumn.x2.out_r) vpixel dec 20 5.9k 10g 1000
 setplot noise2
+print all > decision_devices.txt
 echo "conversion_output_v = $&onoise_total"
 
 * AUTO-ZERO
 alterparam autozero=1
 reset
-noise v(x) vpixel dec 20 5.9k 10g
+noise v(x) vpixel dec 20 5.9k 10g 1000
 setplot noise4
+print all > x_sample_devices.txt
 echo "x_sample_v = $&onoise_total"
-noise v(xcolumn.x2.out_x, xcolumn.x2.out_r) vpixel dec 20 5.9k 10g
+noise v(xcolumn.x2.out_x, xcolumn.x2.out_r) vpixel dec 20 5.9k 10g 1000
 setplot noise6
+print all > oos_output_devices.txt
 echo "oos_output_v = $&onoise_total"
-noise v(xcolumn.x2.in_x, xcolumn.x2.in_r) vpixel dec 20 5.9k 10g
+noise v(xcolumn.x2.in_x, xcolumn.x2.in_r) vpixel dec 20 5.9k 10g 1000
 setplot noise8
+print all > oos_latch_devices.txt
 echo "oos_latch_v = $&onoise_total"
+
+* SURVIVING SHARE
+* latch-side difference at count 20, in the conversion state with the pixel at reset
+save v(xshare_none.x2.in_x) v(xshare_none.x2.in_r) v(xshare_early.x2.in_x) v(xshare_early.x2.in_r)
++ v(xshare_late.x2.in_x) v(xshare_late.x2.in_r)
+tran 1n 2.2u 0 1n
+meas tran none_x find v(xshare_none.x2.in_x) at=2u
+meas tran none_r find v(xshare_none.x2.in_r) at=2u
+let none = none_x - none_r
+meas tran early_x find v(xshare_early.x2.in_x) at=2u
+meas tran early_r find v(xshare_early.x2.in_r) at=2u
+let early = early_x - early_r
+meas tran late_x find v(xshare_late.x2.in_x) at=2u
+meas tran late_r find v(xshare_late.x2.in_r) at=2u
+let late = late_x - late_r
+let x_sample_share = (early - none) / (late - none)
+let step_effect = late - none
+echo "x_step_effect_v = $&step_effect"
+echo "x_sample_share = $&x_sample_share"
 .endc
 .end

@@ -10,7 +10,15 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from benches import measure  # noqa: E402
 
-PARTS = ("conversion_gain", "x_gain", "conversion_output_v", "x_sample_v", "oos_output_v", "oos_latch_v")
+PARTS = ("conversion_gain", "x_gain", "conversion_output_v", "x_sample_v", "oos_output_v", "oos_latch_v", "x_sample_share")
+DEVICE_TABLES = {
+    "decision": "decision_devices.txt",
+    "x_sample": "x_sample_devices.txt",
+    "oos_output": "oos_output_devices.txt",
+    "oos_latch": "oos_latch_devices.txt",
+}
+SOURCES = ("1overf", "id", "igb", "igd", "igs", "rbdb", "rbpb", "rbpd", "rbps", "rbsb", "rd", "rg", "rs")
+LISTED = 3  # largest devices printed for each part
 
 
 def parts(log_text):
@@ -30,22 +38,65 @@ def parts(log_text):
     return found
 
 
-def figures(log_text):
+def devices(table_text):
+    """Integrated output noise of each device, in V rms, from a noise plot printed whole."""
+    found = {}
+    for name, word in re.findall(r"(?m)^\s*onoise_total\.(\S+) = (\S+)\s*$", table_text):
+        if name.rsplit(".", 1)[-1] in SOURCES:
+            continue
+        try:
+            value = float(word)
+        except ValueError:
+            raise measure.MeasureError(f"device {name} has noise {word!r}, not a number") from None
+        if not math.isfinite(value) or value < 0:
+            raise measure.MeasureError(f"device {name} has noise {word}")
+        instance = name.split(".")[1:-1] if name.startswith("m.") else name.split(".")
+        found["_".join(instance) or name] = value
+    if not found:
+        raise measure.MeasureError("the noise plot lists no device")
+    return found
+
+
+def scales(part):
+    """Factor from each part's output noise to noise at the pixel."""
+    share = abs(part["x_sample_share"])
+    return {
+        "decision": 1 / part["conversion_gain"],
+        "x_sample": share / part["x_gain"],
+        "oos_output": 1 / part["conversion_gain"],
+        "oos_latch": 1 / part["conversion_gain"],
+    }
+
+
+def figures(log_text, tables=None):
     part = parts(log_text)
     conversion = part["conversion_output_v"] / part["conversion_gain"]
-    sampled_x = part["x_sample_v"] / part["x_gain"]
+    sampled_x = part["x_sample_v"] / part["x_gain"] * abs(part["x_sample_share"])
     sampled_storage = math.hypot(part["oos_output_v"], part["oos_latch_v"]) / part["conversion_gain"]
-    return {
+    found = {
         "conversion_noise_uv": conversion * 1e6,
         "sampled_x_noise_uv": sampled_x * 1e6,
         "sampled_storage_noise_uv": sampled_storage * 1e6,
         "input_noise_uv": math.sqrt(conversion ** 2 + sampled_x ** 2 + sampled_storage ** 2) * 1e6,
     }
+    factor = scales(part)
+    for name, table_text in (tables or {}).items():
+        largest = sorted(devices(table_text).items(), key=lambda item: -item[1])[:LISTED]
+        for device, value in largest:
+            found[f"{name}_{device}_uv"] = value * factor[name] * 1e6
+    return found
 
 
 def main():
-    text = (Path(os.environ.get("SIGNOFF_DIR", ".")) / "run.log").read_text(errors="replace")
-    for name, value in figures(text).items():
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    text = (folder / "run.log").read_text(errors="replace")
+    tables = {}
+    for name, file in DEVICE_TABLES.items():
+        try:
+            tables[name] = (folder / file).read_text(errors="replace")
+        except OSError as error:
+            raise measure.MeasureError(f"{file}: {error.strerror}") from None
+    for name, value in figures(text, tables).items():
         print(f"{name} = {value:.4g}")
 
 

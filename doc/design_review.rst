@@ -92,3 +92,75 @@ that it is not covered yet; the rows named there are in ``signoff/oloramp.toml``
      - Each model run simulates only operating points and short transients; the whole run planned at 160
        core-minutes
      - CI wall time and core-minutes recorded in the README for each landing
+
+Findings after the first circuit
+--------------------------------
+
+The first whole-channel run on transistors and a second reading of the plan gave four more
+findings. The changed line timing that answers 13 and 14 (``doc/line_timing.rst``) was then
+reviewed again by one reviewer who had no part in it and read only the specification and the
+changed plan; its three findings are 17 to 19.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 13
+     - Equalising the preamp outputs at a mux switch puts the stored offset, reversed, on the latch
+       inputs. A coarse strobe 1.5 counts later still sees about 22% of it, so a level a few LSB past
+       a boundary picks the wrong segment and reads that segment's end code
+     - high
+     - RAMP2 is selected during the settle phase, and every coarse strobe comes at least 4.5 preamp
+       time constants after the equalisation it follows (strobes at 21 and 27)
+     - ``boundary``: twelve columns, pixel 3 LSB either side of each boundary, preamp offset at plus
+       and minus three sigma, wrong decisions counted at every corner (row ``boundary_decisions``)
+   * - 14
+     - The preamp stored the previous line's overdrive: the pixel returned to reset while X floated,
+       the preamp saturated and had not recovered when the storage opened, so the lag from bus
+       crossing to strobe ran from 1.2 to 9 counts across corners and levels
+     - high
+     - The pixel moves to reset only while X is clamped, EQ is held for the first 4.5 counts of
+       auto-zero, and the preamp's recovery is bounded
+     - ``channel``: each column's lag and its spread from the head start; ``comparator``: settling
+       residue at the storage opening after a full-scale line
+   * - 15
+     - The noise estimate counted the whole sample on X, although the output storage opens four
+       counts later and stores most of it
+     - medium
+     - A transient measures the share of a charge step on X at the input switch opening that survives
+       to the decision, and only that share is counted
+     - ``noise``: not done yet (pending)
+   * - 16
+     - The channel bench took 26 to 45 minutes a corner and CI 108 to 197 core-minutes before the
+       drawn column, the model and the faults
+     - medium
+     - One judged line after the trim line, and the transient's time steps cut
+     - CI wall time and core-minutes in the README
+   * - 17
+     - With the fine-entry equalisation released 2 counts before the first fine strobe, a 6 mV
+       preamp offset moves the first code edges of every segment by 15.7% of it (0.7 LSB sigma per
+       column), which drops codes 256k and 256k + 1 in about one column in ten and breaks the 2.5
+       LSB boundary budget
+     - high
+     - The front end moved earlier: auto-zero equalisation released at 4.5, AZ at 8, AZO at 12,
+       RAMP2 at 12.5, fine-entry equalisation released at 28, 4 counts before the window (1.9%)
+     - ``boundary`` for the coarse decisions. The first codes of each segment over mismatch need the
+       real-number model (pending)
+   * - 18
+     - The changed timing no longer converts in the specification's 264 counts with an 8-count
+       segment pick; no arrangement with strobes 4.5 time constants after each equalisation does
+     - medium
+     - The line stays at 288 counts, so the line rate holds. Conversion from the first coarse
+       strobe takes 267 counts, and this is recorded as not met
+     - ``doc/line_timing.rst``
+   * - 19
+     - The channel bench printed the buses at the old strobe counts, and RAMP2 now takes the pixel
+       steps of every column through C_R five counts before the first strobe
+     - low
+     - Each bus is printed at counts 21, 27 and 32
+     - ``channel``: ``bus*_count21``, ``bus*_count27``, ``bus*_count32``

@@ -18,13 +18,10 @@ module mrss_control #(
 
   // LINE TIMING
   localparam logic [8:0] LINE_END = 9'd287;
-  localparam logic [8:0] AZ_END = 9'd12;
-  localparam logic [8:0] AZO_END = 9'd16;
-  localparam logic [8:0] FIRST_COARSE = 9'd24;
-  localparam logic [8:0] FIRST_STROBE = 9'd26;
-  localparam logic [8:0] SECOND_COARSE = 9'd27;
-  localparam logic [8:0] SECOND_STROBE = 9'd29;
-  localparam logic [8:0] FINE_SELECT = 9'd30;
+  localparam logic [8:0] AZ_END = 9'd8;
+  localparam logic [8:0] AZO_END = 9'd12;
+  localparam logic [8:0] FIRST_STROBE = 9'd21;
+  localparam logic [8:0] SECOND_STROBE = 9'd27;
   localparam logic [8:0] WINDOW_START = 9'd32;
   localparam logic [8:0] RUN_START = 9'(WINDOW_START - (HEAD_START + 1) / 2);
 
@@ -80,25 +77,41 @@ module mrss_control #(
     end
   endgenerate
 
-  // HALF-COUNT PULSES
-  // The enables change on the falling edge while clk is low, so the gated
-  // pulses follow clk for the first half of the count and cannot glitch.
+  // STROBE
+  // The enable changes on the falling edge while clk is low, so the gated
+  // strobe follows clk for the first half of the count and cannot glitch.
   logic strobe_enable;
-  logic eq_enable;
 
   always_ff @(negedge clk or negedge rst_n)
-    if (!rst_n) begin
-      strobe_enable <= 1'b0;
-      eq_enable <= 1'b0;
-    end else begin
-      strobe_enable <= next_count == FIRST_STROBE || next_count == SECOND_STROBE
-                       || next_count >= WINDOW_START;
-      eq_enable <= next_count == FIRST_COARSE || next_count == SECOND_COARSE
-                   || next_count == FINE_SELECT;
-    end
+    if (!rst_n) strobe_enable <= 1'b0;
+    else strobe_enable <= next_count == FIRST_STROBE || next_count == SECOND_STROBE
+                          || next_count >= WINDOW_START;
 
   assign strobe = clk & strobe_enable;
-  assign eq = clk & eq_enable;
+
+  // EQUALISATION
+  // EQ opens and closes on both edges: at 0 to 4.5 (auto-zero), 12.5 to 16.5
+  // (switch to RAMP2) and for the half count after each coarse decision. Two
+  // registers, one for each edge, give it as their exclusive or, and only one
+  // of them changes at any edge.
+  logic eq_rise;
+  logic eq_fall;
+  logic eq_first_half;   // wanted during the first half of next_count
+  logic eq_second_half;  // wanted during the second half of count
+
+  assign eq_first_half = next_count <= 9'd4 || (next_count >= 9'd13 && next_count <= 9'd16);
+  assign eq_second_half = count <= 9'd3 || (count >= 9'd12 && count <= 9'd15)
+                          || count == FIRST_STROBE || count == SECOND_STROBE;
+
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) eq_rise <= 1'b1;
+    else eq_rise <= eq_first_half ^ eq_fall;
+
+  always_ff @(negedge clk or negedge rst_n)
+    if (!rst_n) eq_fall <= 1'b0;
+    else eq_fall <= eq_second_half ^ eq_rise;
+
+  assign eq = eq_rise ^ eq_fall;
 
   // COMPARATOR SAMPLES
   // Each column is sampled in the middle of the count, half a count after its
@@ -121,28 +134,35 @@ module mrss_control #(
     logic [7:0] fine;
     logic       found;
 
-    always_ff @(posedge clk or negedge rst_n)
+    // The mux switches at the falling edge that samples each coarse decision,
+    // so that the preamp has whole counts to settle after the equalisation.
+    always_ff @(negedge clk or negedge rst_n)
       if (!rst_n) begin
         segment <= 2'd0;
-        fine <= 8'd0;
-        found <= 1'b0;
         sel[column] <= RAMP0;
-        code[column] <= 10'd0;
       end else begin
         case (count)
-          FIRST_COARSE - 9'd1: sel[column] <= RAMP2;
+          9'd0: sel[column] <= RAMP0;
+          AZO_END: sel[column] <= RAMP2;
           FIRST_STROBE: begin
-            segment[1] <= !sample[column];
-            sel[column] <= sample[column] ? RAMP1 : RAMP3;
+            segment[1] <= !cmp[column];
+            sel[column] <= cmp[column] ? RAMP1 : RAMP3;
           end
           SECOND_STROBE: begin
-            segment[0] <= !sample[column];
-            sel[column] <= RAMP0 << {segment[1], !sample[column]};
+            segment[0] <= !cmp[column];
+            sel[column] <= RAMP0 << {segment[1], !cmp[column]};
           end
-          WINDOW_START - 9'd1: found <= 1'b0;
-          LINE_END: sel[column] <= RAMP0;
           default: ;
         endcase
+      end
+
+    always_ff @(posedge clk or negedge rst_n)
+      if (!rst_n) begin
+        fine <= 8'd0;
+        found <= 1'b0;
+        code[column] <= 10'd0;
+      end else begin
+        if (count == WINDOW_START - 9'd1) found <= 1'b0;
 
         // The count has not yet moved on, so a crossing stores the count of
         // the strobe that saw it rather than the next one.

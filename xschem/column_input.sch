@@ -18,14 +18,14 @@ C {devices/ipin.sym} 40 240 0 0 {name=p11 lab=SEL3}
 C {devices/iopin.sym} 40 260 0 0 {name=p12 lab=RSEL}
 C {devices/iopin.sym} 40 280 0 0 {name=p13 lab=X}
 T {COUPLING CAPACITORS} 200 120 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 200 200 0 0 {name=C1 model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 200 200 0 0 {name=C1 model=cap_mim_m3_1 W=4.93 L=4.93 MF=4 spiceprefix=X}
 C {devices/lab_pin.sym} 200 170 2 0 {name=l14 lab=X}
 C {devices/lab_pin.sym} 200 230 2 0 {name=l15 lab=PIX}
-T {C_P, about 200 fF, top plate on X} 140 245 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 460 200 0 0 {name=C2 model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
+T {C_P, four 52 fF units interleaved with C_R, top plate on X} 140 245 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 460 200 0 0 {name=C2 model=cap_mim_m3_1 W=4.93 L=4.93 MF=4 spiceprefix=X}
 C {devices/lab_pin.sym} 460 170 2 0 {name=l16 lab=X}
 C {devices/lab_pin.sym} 460 230 2 0 {name=l17 lab=RSEL}
-T {C_R, matched to C_P} 400 245 0 0 0.2 0.2 {}
+T {C_R, four units common-centroid with C_P} 400 245 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 200 400 0 0 {name=MP0A
 W=1
 L=0.15

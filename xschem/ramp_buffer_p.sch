@@ -28,13 +28,13 @@ C {devices/lab_pin.sym} 740 30 0 0 {name=l10 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 700 0 0 0 {name=l11 sig_type=std_logic lab=pbias}
 C {devices/lab_pin.sym} 740 0 0 0 {name=l12 sig_type=std_logic lab=VDD}
 T {20 uA tail, weak inversion for headroom at 0.9 V in} 750 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 980 0 0 0 {name=M1 W=200 L=4 nf=10 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 980 0 0 0 {name=M1 W=240 L=4 nf=12 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1000 -30 0 0 {name=l13 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 1000 30 0 0 {name=l14 sig_type=std_logic lab=load}
 C {devices/lab_pin.sym} 960 0 0 0 {name=l15 sig_type=std_logic lab=FB}
 C {devices/lab_pin.sym} 1000 0 0 0 {name=l16 sig_type=std_logic lab=tail}
-T {lvt: pfet_01v8 needs 1.0 V gate drive. 800 um2, 0.54 mV pair sigma, short L for gm over Cgs} 1010 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1240 0 0 0 {name=M2 W=200 L=4 nf=10 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {lvt: pfet_01v8 needs 1.0 V gate drive. 960 um2, 0.50 mV pair sigma, short L for gm over Cgs} 1010 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1240 0 0 0 {name=M2 W=240 L=4 nf=12 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1260 -30 0 0 {name=l17 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 1260 30 0 0 {name=l18 sig_type=std_logic lab=first}
 C {devices/lab_pin.sym} 1220 0 0 0 {name=l19 sig_type=std_logic lab=IN}

@@ -39,7 +39,7 @@ test: all unit signoff
 # one channel run at tt, about 25 minutes on one core
 line: all
 	signoff sim signoff/oloramp.toml channel --corner tt --out build/line
-	@grep '^code_line2_' build/line/spec/channel/tt/post.log
+	@grep '^code_line1_' build/line/spec/channel/tt/post.log
 
 # block benches at the crossings of the operating ranges, outside CI
 .PHONY: crossings

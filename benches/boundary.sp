@@ -146,7 +146,8 @@ alter @m.xhigh3_minus.x2.xmi1.msky130_fd_pr__pfet_01v8_lvt[delvto] = threshold
 save v(vdd) v(cmp_low1_plus) v(cmp_low1_minus) v(cmp_high1_plus) v(cmp_high1_minus)
 + v(cmp_low2_plus) v(cmp_low2_minus) v(cmp_high2_plus) v(cmp_high2_minus)
 + v(cmp_low3_plus) v(cmp_low3_minus) v(cmp_high3_plus) v(cmp_high3_minus)
-tran 1n 2.8u 0 1n
+* the latch regenerates within a nanosecond, and a 1 ns step can pass over its decision
+tran 0.5n 2.8u 0 0.5n
 
 * DECISIONS
 * read 45 ns after the strobe rises, where the control block samples them; a pixel below

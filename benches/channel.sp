@@ -1,10 +1,10 @@
-Oloramp channel, five columns converting two consecutive lines
+Oloramp channel, five columns converting one judged line after a trim line
 
-* One transient of four lines. Line 0 runs at trim code 128 and measures the span of RAMP0
+* One transient of two lines. Line 0 runs at trim code 128 and measures the span of RAMP0
 * over exactly 256 counts against the held step from RAMP0 to RAMP1. The code that the trim
-* DAC's law (a fixed base plus the code) gives for span = step is set at count 5 of line 1.
-* Lines 1 and 2 convert with it and are judged; their codes are read during the line after
-* each. Only one transient can run, because the co-simulated logic cannot restart.
+* DAC's law (a fixed base plus the code) gives for span = step is set at count 5 of line 1,
+* which converts with it and is judged. Its codes are read at the start of line 2. Only one
+* transient can run, because the co-simulated logic cannot restart.
 
 .include ../spice/ramp_generator.sp
 .include ../spice/column_wires.sp
@@ -12,7 +12,7 @@ Oloramp channel, five columns converting two consecutive lines
 .include ../spice/control_drivers.sp
 
 .param period=100n edge=2n lsb={0.25/256}
-.param reset_level=1.4 pixel_edge={3*period}
+.param reset_level=1.4 step_edge={2*period} return_edge={3*period}
 .param level0=3.5 level1=259.5 level2=511.25 level3=512.75 level4=991.5
 
 * SUPPLIES AND BIAS
@@ -57,13 +57,13 @@ rtrim6 trim6_source trim6 1k
 rtrim7 trim7_source trim7 1k
 
 * PIXEL MODELS
-* source followers with 5 kOhm output resistance on 1 pF of column line, stepping from
-* reset during counts 17 to 20 and back during counts 285 to 288 of every line
-vpixel0 pixel0_source 0 pulse({reset_level} {reset_level-level0*lsb} {4*period+17*period} {pixel_edge} {pixel_edge} {265*period} {288*period})
-vpixel1 pixel1_source 0 pulse({reset_level} {reset_level-level1*lsb} {4*period+17*period} {pixel_edge} {pixel_edge} {265*period} {288*period})
-vpixel2 pixel2_source 0 pulse({reset_level} {reset_level-level2*lsb} {4*period+17*period} {pixel_edge} {pixel_edge} {265*period} {288*period})
-vpixel3 pixel3_source 0 pulse({reset_level} {reset_level-level3*lsb} {4*period+17*period} {pixel_edge} {pixel_edge} {265*period} {288*period})
-vpixel4 pixel4_source 0 pulse({reset_level} {reset_level-level4*lsb} {4*period+17*period} {pixel_edge} {pixel_edge} {265*period} {288*period})
+* source followers with 5 kOhm output resistance on 1 pF of column line, stepping from reset
+* during counts 13 to 15 and back during counts 1 to 4 of the next line, while X is clamped
+vpixel0 pixel0_source 0 pulse({reset_level} {reset_level-level0*lsb} {17*period} {step_edge} {return_edge} {274*period} {288*period})
+vpixel1 pixel1_source 0 pulse({reset_level} {reset_level-level1*lsb} {17*period} {step_edge} {return_edge} {274*period} {288*period})
+vpixel2 pixel2_source 0 pulse({reset_level} {reset_level-level2*lsb} {17*period} {step_edge} {return_edge} {274*period} {288*period})
+vpixel3 pixel3_source 0 pulse({reset_level} {reset_level-level3*lsb} {17*period} {step_edge} {return_edge} {274*period} {288*period})
+vpixel4 pixel4_source 0 pulse({reset_level} {reset_level-level4*lsb} {17*period} {step_edge} {return_edge} {274*period} {288*period})
 rpixel0 pixel0_source pix0 5k
 rpixel1 pixel1_source pix1 5k
 rpixel2 pixel2_source pix2 5k
@@ -76,10 +76,14 @@ cline3 pix3 0 1p
 cline4 pix4 0 1p
 
 * CONTROL BLOCK
-.model to_logic adc_bridge in_low={vdd/2} in_high={vdd/2}
-.model to_pins dac_bridge out_low=0 out_high={vdd} t_rise=1n t_fall=1n
+* The bridges and the co-simulation carry the delays of a flop and a gate, so that each strobe
+* edge falls inside its clock edge. With the 1 ns defaults every strobe edge trailed its clock
+* edge by about 3 ns, the run took twice as long, and the co-simulation once stepped back in
+* time, an ngspice error that voids the run.
+.model to_logic adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=0.1n fall_delay=0.1n
+.model to_pins dac_bridge out_low=0 out_high={vdd} t_rise=0.3n t_fall=0.3n
 .model to_number dac_bridge out_low=0 out_high=1 t_rise=1n t_fall=1n
-.model control d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/mrss_cosim.vvp"]
+.model control d_cosim delay=0.3n simulation="ivlng" sim_args=["$ROOT/build/rtl/mrss_cosim.vvp"]
 aadc [clock reset cmp0 cmp1 cmp2 cmp3 cmp4] [clock_d reset_d cmp0_d cmp1_d cmp2_d cmp3_d cmp4_d] to_logic
 acontrol [clock_d reset_d cmp0_d cmp1_d cmp2_d cmp3_d cmp4_d]
 + [run_d az_d azo_d eq_d strobe_d done_d
@@ -163,6 +167,12 @@ xwires4 x4 rsel4 pix4 cmp4 column_wires
 .control
 set num_threads=1
 save v(vdd) v(az_logic) v(pix0) v(pix1) v(pix2) v(pix3) v(pix4) v(ramp0) v(ramp1) v(ramp2) v(ramp3)
++ v(cmp0) v(cmp1) v(cmp2) v(cmp3) v(cmp4)
++ v(x0) v(xcolumn0.x2.out_x) v(xcolumn0.x2.out_r) v(xcolumn0.x2.in_x) v(xcolumn0.x2.in_r) v(xcolumn0.x2.latch_x) v(xcolumn0.x2.latch_r)
++ v(x1) v(xcolumn1.x2.out_x) v(xcolumn1.x2.out_r) v(xcolumn1.x2.in_x) v(xcolumn1.x2.in_r) v(xcolumn1.x2.latch_x) v(xcolumn1.x2.latch_r)
++ v(x2) v(xcolumn2.x2.out_x) v(xcolumn2.x2.out_r) v(xcolumn2.x2.in_x) v(xcolumn2.x2.in_r) v(xcolumn2.x2.latch_x) v(xcolumn2.x2.latch_r)
++ v(x3) v(xcolumn3.x2.out_x) v(xcolumn3.x2.out_r) v(xcolumn3.x2.in_x) v(xcolumn3.x2.in_r) v(xcolumn3.x2.latch_x) v(xcolumn3.x2.latch_r)
++ v(x4) v(xcolumn4.x2.out_x) v(xcolumn4.x2.out_r) v(xcolumn4.x2.in_x) v(xcolumn4.x2.in_r) v(xcolumn4.x2.latch_x) v(xcolumn4.x2.latch_r)
 + v(code0_0) v(code0_1) v(code0_2) v(code0_3) v(code0_4) v(code0_5) v(code0_6) v(code0_7) v(code0_8) v(code0_9)
 + v(code1_0) v(code1_1) v(code1_2) v(code1_3) v(code1_4) v(code1_5) v(code1_6) v(code1_7) v(code1_8) v(code1_9)
 + v(code2_0) v(code2_1) v(code2_2) v(code2_3) v(code2_4) v(code2_5) v(code2_6) v(code2_7) v(code2_8) v(code2_9)
@@ -182,7 +192,7 @@ let code0 = 128
 * TRIM LINE 0
 let halt = first + line + 5 * period
 stop when time > $&halt
-tran 20n 97.9u
+tran 20n 58.4u 0 50n
 let from = first + 31 * period
 let to = from + 256 * period
 let held = first + 29 * period
@@ -205,7 +215,7 @@ while bit lt 8
   let bit = bit + 1
 end
 
-* JUDGED LINES 1 AND 2
+* JUDGED LINE 1
 * a stop condition stays armed after it fires, so it is deleted before the resume
 delete all
 resume
@@ -222,7 +232,13 @@ echo "trimmed_span_error_lsb = $&trimmed_span_error_lsb"
 * TABLE
 let qcolumn = integ(i(vcolumn0))
 let qramp = integ(i(vramp))
-linearize v(az_logic) v(pix0) v(pix1) v(pix2) v(pix3) v(pix4) v(ramp0) v(ramp1) v(ramp2) v(ramp3)
+linearize v(vdd) v(az_logic) v(pix0) v(pix1) v(pix2) v(pix3) v(pix4) v(ramp0) v(ramp1) v(ramp2) v(ramp3)
++ v(cmp0) v(cmp1) v(cmp2) v(cmp3) v(cmp4)
++ v(x0) v(xcolumn0.x2.out_x) v(xcolumn0.x2.out_r) v(xcolumn0.x2.in_x) v(xcolumn0.x2.in_r) v(xcolumn0.x2.latch_x) v(xcolumn0.x2.latch_r)
++ v(x1) v(xcolumn1.x2.out_x) v(xcolumn1.x2.out_r) v(xcolumn1.x2.in_x) v(xcolumn1.x2.in_r) v(xcolumn1.x2.latch_x) v(xcolumn1.x2.latch_r)
++ v(x2) v(xcolumn2.x2.out_x) v(xcolumn2.x2.out_r) v(xcolumn2.x2.in_x) v(xcolumn2.x2.in_r) v(xcolumn2.x2.latch_x) v(xcolumn2.x2.latch_r)
++ v(x3) v(xcolumn3.x2.out_x) v(xcolumn3.x2.out_r) v(xcolumn3.x2.in_x) v(xcolumn3.x2.in_r) v(xcolumn3.x2.latch_x) v(xcolumn3.x2.latch_r)
++ v(x4) v(xcolumn4.x2.out_x) v(xcolumn4.x2.out_r) v(xcolumn4.x2.in_x) v(xcolumn4.x2.in_r) v(xcolumn4.x2.latch_x) v(xcolumn4.x2.latch_r)
 + v(code0_0) v(code0_1) v(code0_2) v(code0_3) v(code0_4) v(code0_5) v(code0_6) v(code0_7) v(code0_8) v(code0_9)
 + v(code1_0) v(code1_1) v(code1_2) v(code1_3) v(code1_4) v(code1_5) v(code1_6) v(code1_7) v(code1_8) v(code1_9)
 + v(code2_0) v(code2_1) v(code2_2) v(code2_3) v(code2_4) v(code2_5) v(code2_6) v(code2_7) v(code2_8) v(code2_9)
@@ -231,11 +247,20 @@ linearize v(az_logic) v(pix0) v(pix1) v(pix2) v(pix3) v(pix4) v(ramp0) v(ramp1) 
 + qcolumn qramp
 set wr_singlescale
 set wr_vecnames
-wrdata channel.dat az_logic pix0 pix1 pix2 pix3 pix4 ramp0 ramp1 ramp2 ramp3 qcolumn qramp
+wrdata channel.dat vdd az_logic pix0 pix1 pix2 pix3 pix4 ramp0 ramp1 ramp2 ramp3 qcolumn qramp
++ cmp0 cmp1 cmp2 cmp3 cmp4
++ x0 xcolumn0.x2.out_x xcolumn0.x2.out_r xcolumn0.x2.in_x xcolumn0.x2.in_r xcolumn0.x2.latch_x xcolumn0.x2.latch_r
++ x1 xcolumn1.x2.out_x xcolumn1.x2.out_r xcolumn1.x2.in_x xcolumn1.x2.in_r xcolumn1.x2.latch_x xcolumn1.x2.latch_r
++ x2 xcolumn2.x2.out_x xcolumn2.x2.out_r xcolumn2.x2.in_x xcolumn2.x2.in_r xcolumn2.x2.latch_x xcolumn2.x2.latch_r
++ x3 xcolumn3.x2.out_x xcolumn3.x2.out_r xcolumn3.x2.in_x xcolumn3.x2.in_r xcolumn3.x2.latch_x xcolumn3.x2.latch_r
++ x4 xcolumn4.x2.out_x xcolumn4.x2.out_r xcolumn4.x2.in_x xcolumn4.x2.in_r xcolumn4.x2.latch_x xcolumn4.x2.latch_r
 + code0_0 code0_1 code0_2 code0_3 code0_4 code0_5 code0_6 code0_7 code0_8 code0_9
 + code1_0 code1_1 code1_2 code1_3 code1_4 code1_5 code1_6 code1_7 code1_8 code1_9
 + code2_0 code2_1 code2_2 code2_3 code2_4 code2_5 code2_6 code2_7 code2_8 code2_9
 + code3_0 code3_1 code3_2 code3_3 code3_4 code3_5 code3_6 code3_7 code3_8 code3_9
 + code4_0 code4_1 code4_2 code4_3 code4_4 code4_5 code4_6 code4_7 code4_8 code4_9
+
+* SOLVER STATISTICS
+rusage time traniter tranpoints accept rejected trantime loadtime
 .endc
 .end

@@ -1,5 +1,6 @@
-"""Codes, errors, currents and bus levels of the last two whole lines of the channel bench."""
+"""Codes, errors, currents, bus levels and comparator lags of the judged line of the channel bench."""
 
+import math
 import os
 import sys
 from pathlib import Path
@@ -13,52 +14,108 @@ LSB_VOLTS = 0.25 / 256
 COLUMNS = 5
 BITS = 10
 BUSES = 4
-READ_COUNT = 100  # codes of a line are read this far into the next one
-RESET_COUNT = 10  # pixel at reset, auto-zero closed
-SIGNAL_COUNT = 26  # pixel settled at its signal level
+READ_COUNT = 2  # codes of a line are read this far into the next one
+RESET_COUNT = 10  # pixel back at reset, X still clamped
+SIGNAL_COUNT = 21  # pixel settled at its signal level
+BUS_COUNTS = (21, 27, 32)  # both coarse strobes and the first fine strobe
 STROBE_SHARE = 0.25  # bus levels are read a quarter count after a strobe edge
+FINE_SELECT = 27.5  # mux to the segment, sampled on the falling edge after the second strobe
+WINDOW_START = 32
+WINDOW_COUNTS = 256
+HEAD_START = 2.0  # counts by which the ramp leads the window
 
 
-def lines(table):
-    """Start time and count period of each line whose codes can be read in the table, from the auto-zero edges."""
+def judged_line(table):
+    """Start and count period of the last line whose codes can be read in the table, and the start of the line after it.
+
+    Lines start on the rising edges of the auto-zero signal. The line before the judged one is the
+    trim line, so a judged line starts at least one line into the run.
+    """
     times = measure.column(table, "time")
     starts = measure.rising_edges(times, measure.column(table, "az_logic"), 0.5)
-    if len(starts) < 3:
-        raise measure.MeasureError(f"{len(starts)} line starts in the run; two judged lines need three")
-    period = (starts[-1] - starts[-2]) / COUNTS_PER_LINE
-    whole = [(start, period) for start, following in zip(starts, starts[1:]) if following + READ_COUNT * period <= times[-1]]
-    if len(whole) < 2:
-        raise measure.MeasureError("fewer than two lines have their codes inside the run")
-    return whole[-2:], starts
+    for start, following in reversed(list(zip(starts, starts[1:]))):
+        period = (following - start) / COUNTS_PER_LINE
+        if following + READ_COUNT * period <= times[-1] and start >= COUNTS_PER_LINE * period * 0.99:
+            return start, period, following
+    raise measure.MeasureError(f"{len(starts)} line starts in the run and no judged line after a trim line with its codes inside it")
+
+
+def first_strobe_crossed(times, output, supply, start, period):
+    """Count of the first fine strobe whose decision reads crossed, or None.
+
+    Each decision is read half a count after its strobe, as the control block samples it.
+    """
+    for count in range(WINDOW_START, WINDOW_START + WINDOW_COUNTS):
+        time = start + (count + 0.5) * period
+        share = measure.value_at(times, output, time) / measure.value_at(times, supply, time)
+        if 0.2 < share < 0.8:
+            raise measure.MeasureError(f"the comparator output sits at {share:.2f} of the supply at count {count}")
+        if share >= 0.5:
+            return count
+    return None
+
+
+def lag_counts(times, bus, output, supply, level, start, period):
+    """Counts from the moment the selected bus reaches level to the first fine strobe that read crossed, or None.
+
+    A bus that is already past the level when it is selected crosses at the selection.
+    """
+    strobe = first_strobe_crossed(times, output, supply, start, period)
+    if strobe is None:
+        return None
+    crossing = measure.first_crossing(times, bus, level, start + FINE_SELECT * period, start + COUNTS_PER_LINE * period)
+    if crossing is None:
+        return None
+    return (start + strobe * period - crossing) / period
 
 
 def figures(table):
     times = measure.column(table, "time")
-    judged, starts = lines(table)
-    found, errors, column_current, ramp_current = {}, [], [], []
-    for number, (start, period) in enumerate(judged, start=1):
-        following = starts[starts.index(start) + 1]
-        levels, codes = [], []
-        for index in range(COLUMNS):
-            pixel = measure.column(table, f"pix{index}")
-            step = measure.value_at(times, pixel, start + RESET_COUNT * period) - measure.value_at(times, pixel, start + SIGNAL_COUNT * period)
-            levels.append(step / LSB_VOLTS)
-            bits = [measure.value_at(times, measure.column(table, f"code{index}_{bit}"), following + READ_COUNT * period) for bit in range(BITS)]
-            codes.append(measure.decode(bits, 1.0))
-            found[f"input_line{number}_column{index}"] = levels[-1]
-            found[f"code_line{number}_column{index}"] = codes[-1]
-        line_errors = measure.endpoint_errors(levels, codes)
-        for index, error in enumerate(line_errors):
-            found[f"error_line{number}_column{index}"] = error
-        errors += [abs(error) for error in line_errors]
-        for bus in range(BUSES):
-            for count in (26, 29):
-                found[f"bus{bus}_line{number}_count{count}"] = measure.value_at(times, measure.column(table, f"ramp{bus}"), start + (count + STROBE_SHARE) * period)
-        column_current.append(measure.mean_from_charge(times, measure.column(table, "qcolumn"), start, following))
-        ramp_current.append(measure.mean_from_charge(times, measure.column(table, "qramp"), start, following))
-    found["max_error_lsb"] = max(errors)
-    found["column_current_ua"] = max(column_current) * 1e6
-    found["ramp_current_ua"] = max(ramp_current) * 1e6
+    start, period, following = judged_line(table)
+    supply = measure.column(table, "vdd")
+    found, levels, codes, lags = {}, [], [], {}
+
+    def at(name, count):
+        return measure.value_at(times, measure.column(table, name), start + count * period)
+
+    # CODES AND LEVELS
+    for index in range(COLUMNS):
+        step = at(f"pix{index}", RESET_COUNT) - at(f"pix{index}", SIGNAL_COUNT)
+        levels.append(step / LSB_VOLTS)
+        bits = [measure.value_at(times, measure.column(table, f"code{index}_{bit}"), following + READ_COUNT * period) for bit in range(BITS)]
+        codes.append(measure.decode(bits, 1.0))
+        found[f"input_line1_column{index}"] = levels[-1]
+        found[f"code_line1_column{index}"] = codes[-1]
+    line_errors = measure.endpoint_errors(levels, codes)
+    for index, error in enumerate(line_errors):
+        found[f"error_line1_column{index}"] = error
+    found["max_error_lsb"] = max(abs(error) for error in line_errors)
+
+    # BUSES AT THE COARSE STROBES
+    for bus in range(BUSES):
+        for count in BUS_COUNTS:
+            found[f"bus{bus}_line1_count{count}"] = at(f"ramp{bus}", count + STROBE_SHARE)
+
+    # LAGS
+    # The charge on X is fixed when auto-zero opens, with C_R on RAMP0 at its held start, so
+    # the comparator crosses when the selected bus has risen the pixel's step above that start.
+    held = at("ramp0", RESET_COUNT)
+    for index in range(COLUMNS):
+        segment = codes[index] >> 8
+        lag = lag_counts(times, measure.column(table, f"ramp{segment}"), measure.column(table, f"cmp{index}"), supply,
+                         held + levels[index] * LSB_VOLTS, start, period)
+        if lag is not None:
+            lags[index] = lag
+            found[f"lag_column{index}"] = lag
+    found["lag_missing_columns"] = COLUMNS - len(lags)
+    if lags:
+        found["lag_spread_counts"] = max(abs(lag - HEAD_START) for lag in lags.values())
+
+    # CURRENTS
+    found["column_current_ua"] = measure.mean_from_charge(times, measure.column(table, "qcolumn"), start, following) * 1e6
+    found["ramp_current_ua"] = measure.mean_from_charge(times, measure.column(table, "qramp"), start, following) * 1e6
+    if not all(math.isfinite(value) for value in found.values()):
+        raise measure.MeasureError("a figure is not finite")
     return found
 
 

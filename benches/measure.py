@@ -83,6 +83,29 @@ def rising_edges(times, values, threshold):
     return edges
 
 
+def first_crossing(times, values, level, start, stop):
+    """First time in [start, stop] at which the waveform is at or above level, interpolated, or None.
+
+    A waveform already at or above level at start gives start.
+    """
+    if not stop > start:
+        raise MeasureError("the search window is empty")
+    if value_at(times, values, start) >= level:
+        return start
+    index = bisect.bisect_right(times, start)
+    previous = (start, value_at(times, values, start))
+    while index < len(times) and times[index] <= stop:
+        if values[index] >= level:
+            t0, v0 = previous
+            return t0 + (level - v0) * (times[index] - t0) / (values[index] - v0)
+        previous = (times[index], values[index])
+        index += 1
+    if value_at(times, values, stop) >= level:
+        t0, v0 = previous
+        return t0 + (level - v0) * (stop - t0) / (value_at(times, values, stop) - v0)
+    return None
+
+
 def settling_time(times, values, start, tolerance):
     """Time after start until the waveform stays within tolerance (a fraction) of its last value.
 

@@ -1,12 +1,13 @@
 Oloramp input-referred noise estimate from .noise
 
 * ngspice has no periodic noise analysis, so the noise of the clocked column is estimated
-* from two small-signal states. In conversion (switches open, segment 1 selected) the
-* preamp output noise is the decision noise of the preamp and of the ramp path, with the
-* generator held. In auto-zero the noise on X and across the offset storage capacitors
-* is what the opening switches sample. Every band starts at 5.9 kHz, the corner of the
-* double sampling between auto-zero and a decision 27 us later, and each part is referred
-* to the pixel by the conversion-state gain at 10 kHz. The bench source resistors of the
+* from two small-signal states. In conversion (switches open, segment 1 selected) the noise
+* at the latch inputs is the decision noise of both gain stages and of the ramp path, with
+* the generator held. In auto-zero the noise on X and across each stage's offset storage
+* capacitors is what the opening switches sample; the two stages' samples are counted as
+* independent. Every band starts at 5.9 kHz, the corner of the double sampling between
+* auto-zero and a decision 27 us later, and each part is referred to the pixel by the
+* conversion-state gain to its node at 10 kHz. The bench source resistors of the
 * pixel and the reference are noiseless, because their noise is not the channel's. Each
 * analysis also writes its integrated noise device by device.
 *
@@ -55,6 +56,8 @@ xwires x rsel pix cmp column_wires
 rfloat_x x vref 1e9 noisy=0
 rfloat_latch_x xcolumn.x2.in_x vref 1e9 noisy=0
 rfloat_latch_r xcolumn.x2.in_r vref 1e9 noisy=0
+rfloat_decision_x xcolumn.x2.latch_x vref 1e9 noisy=0
+rfloat_decision_r xcolumn.x2.latch_r vref 1e9 noisy=0
 
 * SHARE OF THE SAMPLE ON X
 .param period=100n edge=2n charge=0.5f width=5n
@@ -99,11 +102,13 @@ set num_threads=1
 
 * CONVERSION
 ac lin 1 10k 10k
-let conversion_gain = mag(v(xcolumn.x2.out_x) - v(xcolumn.x2.out_r))
+let conversion_gain = mag(v(xcolumn.x2.latch_x) - v(xcolumn.x2.latch_r))
+let stage1_gain = mag(v(xcolumn.x2.out_x) - v(xcolumn.x2.out_r))
 let x_gain = mag(v(x))
 echo "conversion_gain = $&conversion_gain"
+echo "stage1_gain = $&stage1_gain"
 echo "x_gain = $&x_gain"
-noise v(xcolumn.x2.out_x, xcolumn.x2.out_r) vpixel dec 20 5.9k 10g 1000
+noise v(xcolumn.x2.latch_x, xcolumn.x2.latch_r) vpixel dec 20 5.9k 10g 1000
 setplot noise2
 print all > decision_devices.txt
 echo "conversion_output_v = $&onoise_total"
@@ -123,20 +128,28 @@ noise v(xcolumn.x2.in_x, xcolumn.x2.in_r) vpixel dec 20 5.9k 10g 1000
 setplot noise8
 print all > oos_latch_devices.txt
 echo "oos_latch_v = $&onoise_total"
+noise v(xcolumn.x2.gain_x, xcolumn.x2.gain_r) vpixel dec 20 5.9k 10g 1000
+setplot noise10
+print all > stage2_output_devices.txt
+echo "stage2_output_v = $&onoise_total"
+noise v(xcolumn.x2.latch_x, xcolumn.x2.latch_r) vpixel dec 20 5.9k 10g 1000
+setplot noise12
+print all > stage2_latch_devices.txt
+echo "stage2_latch_v = $&onoise_total"
 
 * SURVIVING SHARE
-* latch-side difference at count 20, in the conversion state with the pixel at reset
-save v(xshare_none.x2.in_x) v(xshare_none.x2.in_r) v(xshare_early.x2.in_x) v(xshare_early.x2.in_r)
-+ v(xshare_late.x2.in_x) v(xshare_late.x2.in_r)
+* latch input difference at count 20, in the conversion state with the pixel at reset
+save v(xshare_none.x2.latch_x) v(xshare_none.x2.latch_r) v(xshare_early.x2.latch_x) v(xshare_early.x2.latch_r)
++ v(xshare_late.x2.latch_x) v(xshare_late.x2.latch_r)
 tran 1n 2.2u 0 1n
-meas tran none_x find v(xshare_none.x2.in_x) at=2u
-meas tran none_r find v(xshare_none.x2.in_r) at=2u
+meas tran none_x find v(xshare_none.x2.latch_x) at=2u
+meas tran none_r find v(xshare_none.x2.latch_r) at=2u
 let none = none_x - none_r
-meas tran early_x find v(xshare_early.x2.in_x) at=2u
-meas tran early_r find v(xshare_early.x2.in_r) at=2u
+meas tran early_x find v(xshare_early.x2.latch_x) at=2u
+meas tran early_r find v(xshare_early.x2.latch_r) at=2u
 let early = early_x - early_r
-meas tran late_x find v(xshare_late.x2.in_x) at=2u
-meas tran late_r find v(xshare_late.x2.in_r) at=2u
+meas tran late_x find v(xshare_late.x2.latch_x) at=2u
+meas tran late_r find v(xshare_late.x2.latch_r) at=2u
 let late = late_x - late_r
 let x_sample_share = (early - none) / (late - none)
 let step_effect = late - none

@@ -10,12 +10,25 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from benches import measure  # noqa: E402
 
-PARTS = ("conversion_gain", "x_gain", "conversion_output_v", "x_sample_v", "oos_output_v", "oos_latch_v", "x_sample_share")
+PARTS = (
+    "conversion_gain",
+    "stage1_gain",
+    "x_gain",
+    "conversion_output_v",
+    "x_sample_v",
+    "oos_output_v",
+    "oos_latch_v",
+    "stage2_output_v",
+    "stage2_latch_v",
+    "x_sample_share",
+)
 DEVICE_TABLES = {
     "decision": "decision_devices.txt",
     "x_sample": "x_sample_devices.txt",
     "oos_output": "oos_output_devices.txt",
     "oos_latch": "oos_latch_devices.txt",
+    "stage2_output": "stage2_output_devices.txt",
+    "stage2_latch": "stage2_latch_devices.txt",
 }
 SOURCES = ("1overf", "id", "igb", "igd", "igs", "rbdb", "rbpb", "rbpd", "rbps", "rbsb", "rd", "rg", "rs")
 LISTED = 3  # largest devices printed for each part
@@ -33,7 +46,7 @@ def parts(log_text):
                 raise measure.MeasureError(f"{name} is {word}")
     if missing := [name for name in PARTS if name not in found]:
         raise measure.MeasureError(f"the noise bench printed no {', '.join(missing)}")
-    if found["conversion_gain"] <= 0 or found["x_gain"] <= 0:
+    if min(found["conversion_gain"], found["stage1_gain"], found["x_gain"]) <= 0:
         raise measure.MeasureError("a gain of zero refers no noise to the pixel")
     return found
 
@@ -63,8 +76,10 @@ def scales(part):
     return {
         "decision": 1 / part["conversion_gain"],
         "x_sample": share / part["x_gain"],
-        "oos_output": 1 / part["conversion_gain"],
-        "oos_latch": 1 / part["conversion_gain"],
+        "oos_output": 1 / part["stage1_gain"],
+        "oos_latch": 1 / part["stage1_gain"],
+        "stage2_output": 1 / part["conversion_gain"],
+        "stage2_latch": 1 / part["conversion_gain"],
     }
 
 
@@ -72,7 +87,9 @@ def figures(log_text, tables=None):
     part = parts(log_text)
     conversion = part["conversion_output_v"] / part["conversion_gain"]
     sampled_x = part["x_sample_v"] / part["x_gain"] * abs(part["x_sample_share"])
-    sampled_storage = math.hypot(part["oos_output_v"], part["oos_latch_v"]) / part["conversion_gain"]
+    first = math.hypot(part["oos_output_v"], part["oos_latch_v"]) / part["stage1_gain"]
+    second = math.hypot(part["stage2_output_v"], part["stage2_latch_v"]) / part["conversion_gain"]
+    sampled_storage = math.hypot(first, second)
     found = {
         "conversion_noise_uv": conversion * 1e6,
         "sampled_x_noise_uv": sampled_x * 1e6,

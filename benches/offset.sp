@@ -1,8 +1,8 @@
 Oloramp column residual offset after auto-zero
 
 * The column runs the line timing with every bus held at its start. After the output offset
-* storage opens, the pixel sits 8 mV below its reset level and then rises slowly through it,
-* 16 mV over 256 strobes (0.06 mV a count), so X rises through VREF as it does in a conversion.
+* storage opens, the pixel sits 5 mV below its reset level and then rises slowly through it,
+* 10 mV over 160 strobes (0.06 mV a count), so X rises through VREF as it does in a conversion.
 * The pixel level at which the comparator first reads crossed, less the reset level, is the
 * residual offset referred to the pixel. The direction matters because latch kickback leaves
 * the comparator with some hysteresis at X.
@@ -10,7 +10,7 @@ Oloramp column residual offset after auto-zero
 .include ../spice/column_wires.sp
 
 .param period=100n edge=2n half={period/2-edge}
-.param reset_level=1.4 sweep=8m
+.param reset_level=1.4 sweep=5m strobes=160
 
 * SUPPLIES AND BIAS
 vsupply vdd 0 {vdd}
@@ -20,8 +20,8 @@ ibias vdd ibias 4u
 xreference ibias ibias 0 0 sky130_fd_pr__nfet_01v8 W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725
 
 * PIXEL MODEL
-vpixel pixel_source 0 pwl(0 {reset_level} {20*period} {reset_level} {21*period} {reset_level-sweep}
-+ {32*period} {reset_level-sweep} {288*period} {reset_level+sweep})
+vpixel pixel_source 0 pwl(0 {reset_level} {13*period} {reset_level} {15*period} {reset_level-sweep}
++ {32*period} {reset_level-sweep} {(32+strobes)*period} {reset_level+sweep})
 rpixel pixel_source pix 5k
 cline pix 0 1p
 
@@ -41,18 +41,19 @@ cbus3 ramp3 0 2p
 
 * SEQUENCE
 * auto-zero, then segment 0 through the coarse steps RAMP2 and RAMP1
-vaz az_source 0 pwl(0 {vdd} {12*period} {vdd} {12*period+edge} 0)
-vazo azo_source 0 pwl(0 {vdd} {16*period} {vdd} {16*period+edge} 0)
-vsel0 sel0_source 0 pwl(0 {vdd} {24*period} {vdd} {24*period+edge} 0 {30*period} 0 {30*period+edge} {vdd})
-vsel1 sel1_source 0 pwl(0 0 {27*period} 0 {27*period+edge} {vdd} {30*period} {vdd} {30*period+edge} 0)
-vsel2 sel2_source 0 pwl(0 0 {24*period} 0 {24*period+edge} {vdd} {27*period} {vdd} {27*period+edge} 0)
+vaz az_source 0 pwl(0 {vdd} {8*period} {vdd} {8*period+edge} 0)
+vazo azo_source 0 pwl(0 {vdd} {12*period} {vdd} {12*period+edge} 0)
+vsel0 sel0_source 0 pwl(0 {vdd} {12.5*period} {vdd} {12.5*period+edge} 0 {27.5*period} 0 {27.5*period+edge} {vdd})
+vsel1 sel1_source 0 pwl(0 0 {21.5*period} 0 {21.5*period+edge} {vdd} {27.5*period} {vdd} {27.5*period+edge} 0)
+vsel2 sel2_source 0 pwl(0 0 {12.5*period} 0 {12.5*period+edge} {vdd} {21.5*period} {vdd} {21.5*period+edge} 0)
 vsel3 sel3_source 0 0
-veq eq_source 0 pwl(0 0 {24*period} 0 {24*period+edge} {vdd} {24.5*period} {vdd} {24.5*period+edge} 0
-+ {27*period} 0 {27*period+edge} {vdd} {27.5*period} {vdd} {27.5*period+edge} 0
-+ {30*period} 0 {30*period+edge} {vdd} {30.5*period} {vdd} {30.5*period+edge} 0)
-vcoarse coarse_strobe 0 pwl(0 0 {26*period} 0 {26*period+edge} {vdd} {26.5*period} {vdd} {26.5*period+edge} 0
-+ {29*period} 0 {29*period+edge} {vdd} {29.5*period} {vdd} {29.5*period+edge} 0)
-vfine clk_source coarse_strobe pulse(0 {vdd} {32*period} {edge} {edge} {half} {period} 256)
+veq eq_source 0 pwl(0 {vdd} {4.5*period} {vdd} {4.5*period+edge} 0
++ {12.5*period} 0 {12.5*period+edge} {vdd} {16.5*period} {vdd} {16.5*period+edge} 0
++ {21.5*period} 0 {21.5*period+edge} {vdd} {22*period} {vdd} {22*period+edge} 0
++ {27.5*period} 0 {27.5*period+edge} {vdd} {28*period} {vdd} {28*period+edge} 0)
+vcoarse coarse_strobe 0 pwl(0 0 {21*period} 0 {21*period+edge} {vdd} {21.5*period} {vdd} {21.5*period+edge} 0
++ {27*period} 0 {27*period+edge} {vdd} {27.5*period} {vdd} {27.5*period+edge} 0)
+vfine clk_source coarse_strobe pulse(0 {vdd} {32*period} {edge} {edge} {half} {period} {strobes})
 raz az_source az 1k
 razo azo_source azo 1k
 rsel0 sel0_source sel0 1k
@@ -72,7 +73,7 @@ xwires x rsel pix cmp column_wires
 .control
 set num_threads=1
 save v(cmp) v(pix) v(x)
-tran 1n 29u 0 1n
+tran 1n 19.3u 0 1n
 
 * MEASURE
 * each strobe is read 45 ns after it rises, where the control block samples it, because the
@@ -80,7 +81,7 @@ tran 1n 29u 0 1n
 meas tran pixel_reset find v(pix) at=1u
 let strobe = 0
 let crossed = -1
-while strobe lt 256
+while strobe lt 160
   let read = (32 + strobe) * 100n + 45n
   meas tran decision find v(cmp) at=$&read
   if decision gt 0.8

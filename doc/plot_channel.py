@@ -18,7 +18,7 @@ def main():
         raise SystemExit("usage: plot_channel.py CHANNEL_DAT OUTPUT_PNG")
     table = measure.read_table(sys.argv[1])
     times = [time * 1e6 for time in table["time"]]
-    figure, (buses, pixels) = plt.subplots(2, 1, sharex=True, figsize=(7, 4.5), dpi=90)
+    figure, (buses, pixels, summing) = plt.subplots(3, 1, sharex=True, figsize=(7, 6.5), dpi=90)
 
     for bus in range(4):
         buses.plot(times, table[f"ramp{bus}"], label=f"RAMP{bus}", linewidth=1)
@@ -29,11 +29,17 @@ def main():
     for column in range(5):
         pixels.plot(times, table[f"pix{column}"], label=f"PIX{column}", linewidth=1)
     pixels.set_ylabel("pixel (V)")
-    pixels.set_xlabel("time (us)")
     pixels.legend(loc="lower left", fontsize=7, ncol=5)
     pixels.grid(alpha=0.3)
 
-    figure.suptitle("Channel at tt, schematic: trim line, then two judged lines", fontsize=10)
+    for column in range(5):
+        summing.plot(times, table[f"x{column}"], label=f"X{column}", linewidth=1)
+    summing.set_ylabel("X (V)")
+    summing.set_xlabel("time (us)")
+    summing.legend(loc="lower left", fontsize=7, ncol=5)
+    summing.grid(alpha=0.3)
+
+    figure.suptitle("Channel at tt, schematic: trim line, then the judged line", fontsize=10)
     figure.tight_layout()
     figure.savefig(sys.argv[2])
 

@@ -62,6 +62,17 @@ def test_rising_edges_skip_falling_ones():
     assert measure.rising_edges(times, values, 0.5) == pytest.approx([0.5, 2.5])
 
 
+def test_first_crossing_interpolates_and_starts_inside_the_window():
+    times = [0.0, 1.0, 2.0, 3.0, 4.0]
+    values = [1.0, 0.0, 0.0, 2.0, 4.0]
+    assert measure.first_crossing(times, values, 1.0, 0.5, 4.0) == pytest.approx(2.5)
+    assert measure.first_crossing(times, values, 3.0, 0.5, 4.0) == pytest.approx(3.5)
+    assert measure.first_crossing(times, values, 0.5, 0.0, 4.0) == 0.0
+    assert measure.first_crossing(times, values, 5.0, 0.5, 4.0) is None
+    with pytest.raises(measure.MeasureError):
+        measure.first_crossing(times, values, 1.0, 3.0, 3.0)
+
+
 def test_settling_of_a_first_order_step():
     tau = 1e-6
     times = [n * 1e-8 for n in range(3001)]

@@ -48,3 +48,54 @@ PMOS pairs at 960 um2.
 Every loop and the trim hold at the three crossings. The held integrator has the least margin,
 56.9 degrees with slow devices and low capacitors, where its integrating capacitor is smallest
 against the output pole.
+
+The start-up bench, which holds the generator and one column, settles within 7.04 us at
+ss_cold_passives_low, 5.38 us at ff_hot_low_supply and 4.66 us at ff_hot_passives_high,
+against 20 us. These runs are from ``signoff sim benches/crossings.toml comparator boundary
+startup --corner ss_cold_passives_low,ff_hot_low_supply,ff_hot_passives_high -j 2``, on the
+two-stage comparator.
+
+Column
+------
+
+Run: the same command, two-stage comparator, boundary bench at a 0.5 ns step.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - ss_cold_passives_low
+     - ff_hot_low_supply
+     - ff_hot_passives_high
+   * - preamp settling residue at X when the storage opens (uV)
+     - small share of an LSB
+     - 0.49
+     - 0.84
+     - 0.43
+   * - first stage lag (counts)
+     -
+     - 0.71
+     - 0.71
+     - 0.72
+   * - lag to the latch inputs (counts)
+     -
+     - 1.53
+     - 1.48
+     - 1.59
+   * - strobes from bus crossing to decision (counts)
+     -
+     - 2
+     - 2
+     - 2
+   * - wrong coarse decisions, three-sigma preamp offset
+     - 0
+     - 6
+     - 0
+     - 0
+
+The comparator recovers and decides alike at the three crossings. The coarse decisions beside
+the boundaries fail at the cold crossing, as they do at the sign-off corner ss_cold (4 of 12
+wrong). The wrong decisions follow the sign of the planted offset, so at low temperature more
+of the stored offset is left at the coarse strobes than the 4.5 time constants allow for. This
+is listed in ``signoff/pending`` under the row boundary_decisions.

@@ -235,3 +235,98 @@ latch-side plates floated at the operating point of the conversion state and sat
 preamp. A 1 TOhm path to VREF lost to junction leakage, so the bench now holds these nodes with
 noiseless 1 GOhm resistors, well above their impedance in the band. No design attempt has been
 made on this row yet.
+
+Wrong segment beside a boundary with a three-sigma preamp offset
+----------------------------------------------------------------
+
+*Run: ``signoff sim`` of the boundary bench at tt on the single-stage comparator, with the
+first line timing (a scratch copy of the bench), with a first draft of the changed timing, and
+with the timing of doc/line_timing.rst.*
+
+Twelve columns sit 3 LSB either side of each boundary with the preamp offset at plus and minus
+three sigma (11.6 mV at X). With the first line timing, where the coarse strobes came 1.5
+counts after each equalisation, 6 of the 12 decisions were wrong: every column with one sign of
+offset picked the wrong segment. A first draft of the changed timing, with strobes at 23 and 29
+and the pixel settling only half a count before the equalisation opened, also gave 6 wrong
+decisions, with the other sign. The timing that the control block now runs (pixel settled 1.5
+counts before the equalisation opens, strobes at 21 and 27, each 4.5 counts or more after its
+equalisation) gave none.
+
+Two-stage comparator
+--------------------
+
+*Run: block benches of the column during the redesign (scratch decks, history), then
+``signoff sim`` of the comparator and offset benches at the four corners and tt.*
+
+The single-stage preamp had a gain near 14 on triode loads and its output storage drove the
+latch inputs directly. Its recovery from a full-scale line took about 8 counts at ss_cold, a
+three-sigma pair offset drove it out of its linear range while the offset was stored, and each
+strobe kicked about 1.7 mV at X back onto the floating storage plates. The comparator now has
+two stages, each with its own output offset storage, so the latch never touches the first
+storage:
+
+- The first stage keeps the W=8 L=2 lvt pair on five series triode loads (L=5), deeper in
+  triode. Its gain is about 6.4 and stays within 10% over six sigma of its pair offset. Its time
+  constant is set by PMOS gate capacitance rather than a MIM, 0.72 to 0.96 count over the four
+  corners.
+- A second stage of gain about 3 feeds the latch through its own storage (C4, C5), clamped to
+  VREF during auto-zero.
+- The latch pair is W=4 L=2 and the cross-coupled devices are at L=0.5, which took the latch
+  offset from about 6.6 to 3.6 mV sigma.
+
+What was tried and dropped on the way:
+
+- A second stage with no storage of its own left 1.34 mV offset sigma over 30 samples, because
+  its offset divided by the first stage's gain was too large, and the latch threshold moved
+  with the second stage's output impedance during regeneration.
+- Replica-biased triode loads as they were spread the time constant from 0.67 to 1.29 count
+  over the corners, loads with their gates at VDD from 0.68 to 1.49, and L=6 loads expanded the
+  gain up to five times at 16 mV of input. Diode loads stay linear over only about 9 mV.
+- A 16 um2 second-stage pair with 14 x 14 um storage made the first stage's time constant 1.25
+  counts, six tail units raised the noise estimate to 474 uV, and a W=8 L=2 latch pair took the
+  column to 3.13 uA.
+
+The offset bench now gives 0.49 mV sigma over 30 samples at tt with every sample crossing, the
+column draws 2.72 uA at tt, and the comparator bench finds the preamp within 1.2 uV of its
+settled state at X when the storage opens after a full-scale line, at every corner.
+
+Latch decisions missed by a 1 ns time step
+------------------------------------------
+
+*Run: the comparator block bench at ff_hot at 1 ns and 0.2 ns steps, and the boundary bench at
+ss_cold at 1 ns and 0.25 ns steps.*
+
+The latch regenerates in well under a nanosecond at ff_hot, and with a 1 ns step the solver
+stepped over its decision, which showed as about 9 mV of false latch hysteresis. At ss_cold
+the boundary bench read three outputs between the rails at 1 ns. The comparator bench runs at
+0.25 ns and the boundary bench at 0.5 ns. The offset bench stays at 1 ns, where at tt the
+latch gives the same result at both steps.
+
+Noise estimate counted the sample on X whole
+--------------------------------------------
+
+*Run: ``signoff sim`` of the noise bench at the four corners, 85 C.*
+
+The noise bench now measures, with a transient, the share of a charge step on X just after the
+input switch opens that survives to the latch inputs, and counts only that share of the noise
+sampled on X. The share is 0.12 to 0.28 over the corners, not the few percent that four time
+constants of storage would suggest. We have not found why yet (the single-stage comparator gave
+0.28 at tt too). The estimate also counts each stage's storage sample with its
+own gain. The input-referred estimate is 391 to 449 uV against 450 uV, with the first stage's
+input pair the largest part of the decision noise (147 and 134 uV at tt) and the string's sink
+device next (99 uV).
+
+Channel bench time
+------------------
+
+*Run: scratch copies of the channel bench at tt, 8 us of the trim line, and ``signoff sim`` of
+the whole bench at tt.*
+
+Three quarters of the channel transient is device evaluation. A count without a strobe costs
+31 time points and a count with one 67 to 73, from the strobe edges and the latch deciding and
+resetting. One judged line after the trim line, bridge and co-simulation delays of a flop and a
+gate instead of the 1 ns defaults, and a 50 ns step limit took the bench from 45 to 15 minutes
+at tt on the single-stage comparator, with the same codes. Trapezoidal integration was faster
+but tripped three columns about 50 counts early, and bypass moved RAMP0's start by 2 mV and
+the trim code from 121 to 109, so both were dropped. The two-stage comparator adds six devices a
+column, and the bench now takes about 29 minutes a corner, against 15 planned.

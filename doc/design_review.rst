@@ -118,7 +118,8 @@ changed plan; its three findings are 17 to 19.
      - RAMP2 is selected during the settle phase, and every coarse strobe comes at least 4.5 preamp
        time constants after the equalisation it follows (strobes at 21 and 27)
      - ``boundary``: twelve columns, pixel 3 LSB either side of each boundary, preamp offset at plus
-       and minus three sigma, wrong decisions counted at every corner (row ``boundary_decisions``)
+       and minus three sigma, wrong decisions counted at every corner (row ``boundary_decisions``).
+       Met at tt, ss_hot and ff_hot; 4 wrong decisions at ss_cold, pending
    * - 14
      - The preamp stored the previous line's overdrive: the pixel returned to reset while X floated,
        the preamp saturated and had not recovered when the storage opened, so the lag from bus
@@ -127,14 +128,15 @@ changed plan; its three findings are 17 to 19.
      - The pixel moves to reset only while X is clamped, EQ is held for the first 4.5 counts of
        auto-zero, and the preamp's recovery is bounded
      - ``channel``: each column's lag and its spread from the head start; ``comparator``: settling
-       residue at the storage opening after a full-scale line
+       residue at X when the storage opens after a full-scale line (under 1.2 uV at every corner)
    * - 15
      - The noise estimate counted the whole sample on X, although the output storage opens four
        counts later and stores most of it
      - medium
      - A transient measures the share of a charge step on X at the input switch opening that survives
        to the decision, and only that share is counted
-     - ``noise``: not done yet (pending)
+     - ``noise``: three more columns measure the surviving share (``x_sample_share``), and only that
+       share of the sample on X is counted
    * - 16
      - The channel bench took 26 to 45 minutes a corner and CI 108 to 197 core-minutes before the
        drawn column, the model and the faults

@@ -36,7 +36,7 @@ signoff: all
 
 test: all unit signoff
 
-# one channel run at tt, about 25 minutes on one core
+# one channel run at tt, about 30 minutes on one core
 line: all
 	signoff sim signoff/oloramp.toml channel --corner tt --out build/line
 	@grep '^code_line1_' build/line/spec/channel/tt/post.log

@@ -329,4 +329,26 @@ gate instead of the 1 ns defaults, and a 50 ns step limit took the bench from 45
 at tt on the single-stage comparator, with the same codes. Trapezoidal integration was faster
 but tripped three columns about 50 counts early, and bypass moved RAMP0's start by 2 mV and
 the trim code from 121 to 109, so both were dropped. The two-stage comparator adds six devices a
-column, and the bench now takes about 29 minutes a corner, against 15 planned.
+column, and the bench now takes 29 to 36 minutes a corner in the CI run in the README, against 15
+planned.
+
+Codes at the slow corners
+-------------------------
+
+*Run: ``signoff sim`` of the channel bench at the four corners on the two-stage comparator and
+the line timing of doc/line_timing.rst, the same cells as the CI run in the README.*
+
+With the new timing and the two-stage comparator the channel reads 0.26 LSB at tt and 1.35 LSB
+at ff_hot, but 2.30 LSB at ss_cold and 2.26 LSB at ss_hot, against 7.40 and 5.29 before. Two
+things remain:
+
+- At ss_cold the level at 511.25, 0.75 LSB below the boundary between RAMP1 and RAMP2, took
+  segment 2 at the first coarse strobe and read 512. The boundary bench shows the same corner
+  failing with a three-sigma offset, so the coarse decision at low temperature carries more
+  residue than the fine decisions that it must agree with.
+- At ss_hot the lag from bus crossing to decision is 2.76 and 3.07 counts for the levels at 3.5
+  and 991.5 but 1.61 and 1.48 for those at 259.5 and 512.75. The endpoint line through the two
+  outer levels then tilts the middle ones by up to 2.3 LSB.
+
+We have not found the cause of either yet. The second stage is not equalised with the first,
+so it can keep a memory of the coarse overdrive, and we will look there first.

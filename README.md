@@ -4,7 +4,9 @@ Oloramp is a 10-bit column-parallel multiple-ramp single-slope (MRSS) ADC channe
 SKY130 CMOS image sensor. One shared generator drives four ramp buses that each cover a quarter of
 the 1.0 V pixel swing. Every column couples its pixel and a selected bus onto one summing node,
 picks its segment with two coarse comparisons against the held bus starts, and resolves it in a
-256-count fine sweep. A line converts in 264 counts of a 10 MHz clock.
+256-count fine sweep. A line takes 288 counts of a 10 MHz clock (28.8 us). Conversion, from the
+first coarse decision to the last fine strobe, takes 267 counts, three more than the
+specification's 264 (see `doc/line_timing.rst`).
 
 ```
  IBIAS  VREF  TRIM[7:0]                          CLK  RST_N
@@ -23,59 +25,74 @@ picks its segment with two coarse comparisons against the held bus starts, and r
  ===+======+======+======+=====  column buses
     |   per column: column_input + comparator
     +--> TG 4:1 mux --> C_R 200 fF --+
-  PIX -------------> C_P 200 fF -----+-- X --> PMOS preamp --> OOS caps --> latch --> CMP
+  PIX -------------> C_P 200 fF -----+-- X --> PMOS stage 1 --> OOS --> stage 2 --> OOS --> latch --> CMP
                                           auto-zero to VREF
 ```
 
 ## Results
 
-Every figure below comes from one run, the `.ci/run` of commit 5b9591b on a clean clone
-(2026-12-20), which runs `signoff run signoff/oloramp.toml` at the four corners of the specification
-(tt 1.80 V 27 C, ss_cold 1.62 V -20 C, ss_hot 1.62 V 85 C, ff_hot 1.98 V 85 C). It ended
-`SIGNOFF OPEN` with every failure on `signoff/pending`.
+Every figure below comes from one run, the `.ci/run` of commit 95157ee on a clean clone with an
+empty HOME (2026-12-21). It runs `signoff run` on `signoff/column.toml` and on
+`signoff/oloramp.toml`, the latter at the four corners of the specification (tt 1.80 V 27 C,
+ss_cold 1.62 V -20 C, ss_hot 1.62 V 85 C, ff_hot 1.98 V 85 C). Both ended `SIGNOFF OPEN`, with
+every failure on `signoff/pending`. Every figure is from the transistor schematic (xschem leaf
+cells netlisted by the build, with estimated wire loads). Nothing is extracted from a layout yet,
+and the real-number model does not exist yet.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot | Met |
 |---|---|---|---|---|---|---|
-| codes_typical, codes: largest code error after endpoint correction, both lines | 2 LSB | 1.76 | 7.40 | 5.29 | 0.90 | tt and ff_hot only |
-| column_current: one column, mean over a line | 3 uA (tt) | 1.80 | | | | yes |
-| column_current_stretch | 1.5 uA (tt) | 1.80 | | | | stretch, no |
+| codes_typical, codes: largest code error after endpoint correction | 2 LSB | 0.26 | 2.30 | 2.26 | 1.35 | tt and ff_hot |
+| column_current: one column, mean over a line | 3 uA (tt) | 2.67 | | | | yes |
+| column_current_stretch | 1.5 uA (tt) | 2.67 | | | | stretch, no |
 | ramp_current: shared generator, mean over a line | 1000 uA (tt) | 786 | | | | yes |
-| offset: residual sigma at the pixel, 30 samples | 1.0 mV | 1.66 mV over 28 samples (-4.9 to +1.7 mV), 2 samples beyond 8 mV | | | | no |
-| noise: input-referred estimate at 85 C | 450 uV | 497.9 | 460.3 | 460.3 | 575.8 | no |
-| buffer_phase_margin | 55 deg | 75.9 | 77.9 | 81.2 | 66.3 | yes |
-| loop_phase_margin | 55 deg | 72.1 | 75.7 | 77.6 | 62.0 | yes |
-| startup: settling after the supply ramp | 20 us | 1.92 | 2.72 | 2.98 | 1.72 | yes |
-| trim: span error at the chosen code (code) | 0.5 LSB | 0.14 (122) | 0.09 (221) | 0.03 (201) | 0.09 (37) | yes |
+| offset: residual sigma at the pixel, 30 samples, every sample crossed (-0.94 to +1.50 mV) | 1.0 mV | 0.49 | | | | yes |
+| noise: input-referred estimate at 85 C | 450 uV | 412.6 | 391.1 | 391.1 | 449.2 | yes |
+| buffer_phase_margin | 55 deg | 75.9 | 78.1 | 81.2 | 64.8 | yes |
+| loop_phase_margin | 55 deg | 71.1 | 75.7 | 76.8 | 60.7 | yes |
+| startup: settling after the supply ramp | 20 us | 5.68 | 7.36 | 8.50 | 4.46 | yes |
+| trim: span error at the chosen code | 0.5 LSB | 0.18 | 0.06 | 0.03 | 0.01 | yes |
+| boundary_decisions (own row): wrong coarse decisions, three-sigma preamp offset | 0 | 0 | 4 | 0 | 0 | no (ss_cold) |
 | boundary_dnl, monotonic, inl_stretch, agreement | | model not built | | | | no |
 | logic_bench, logic_reset, setup_slack, hold_slack, routing | | logic bench and flow not built | | | | no |
 
-Codes of the five columns at tt on both judged lines. They follow the trim line, so every line
-starts from buses that have just swept. The trim line chose code 121.
+The offset row of `signoff/column.toml` (the drawn column alone) gives the same 0.49 mV on the
+schematic, and stays open because the column is not drawn whole. The planted fault was caught.
 
-| Level (LSB) | 3.52 | 259.52 | 511.26 | 512.77 | 991.54 |
+Codes of the five columns on the judged line, which follows the trim line, so it starts from
+buses that have just swept. The trim codes were 121, 219, 200 and 37.
+
+| Level (LSB) | 3.5 | 259.5 | 511.25 | 512.75 | 991.5 |
 |---|---|---|---|---|---|
-| line 1 | 3 | 259 | 510 | 512 | 993 |
-| line 2 | 2 | 259 | 510 | 512 | 992 |
+| tt | 3 | 259 | 511 | 512 | 991 |
+| ss_cold | 4 | 261 | 512 | 515 | 997 |
+| ss_hot | 5 | 260 | 511 | 513 | 994 |
+| ff_hot | 4 | 258 | 509 | 510 | 984 |
 
-At counts 26 and 29 the buses read 0.40015, 0.65011, 0.90029 and 1.15026 V on both lines, the
-same to within 0.02 mV, so the recovery after each sweep leaves the same starts on every line. The plot below is from a `signoff sim` of the same cells at tt
-(schematic), drawn by `doc/plot_channel.py` from the bench's table.
+At tt the lag from the selected bus crossing the pixel level to the strobe that first read it
+is 1.16 to 1.36 counts in every column. At ss_hot it spreads from 1.48 to 3.07 counts, and at
+ss_cold the level at 511.25 took segment 2 at the first coarse strobe, which is where the codes
+row is still missed (`doc/design_failures.rst`). RAMP2 reads 0.90027 V at the first coarse
+strobe (count 21) and 0.90029 V at the second at tt, so the pixel steps that it takes through
+C_R have settled.
 
-![Buses and pixels over the trim line and the two judged lines at tt](doc/channel_tt.png)
+The plot below is from a `signoff sim` of the channel bench at tt on the same cells, with the
+same codes and figures as the CI run, drawn by `doc/plot_channel.py` from the bench's table.
 
+![Buses, pixels and X of every column over the trim line and the judged line at tt](doc/channel_tt.png)
 
-Every figure is from the transistor schematic (xschem leaf cells netlisted by the build, with
-estimated wire loads). Nothing here is extracted from a layout yet, and the real-number model does
-not exist yet. The rows that are not met, and the parts not built, are listed in
-`signoff/pending` with their reasons.
+The line timing is in `doc/line_timing.rst`, the plan's review and the findings since in
+`doc/design_review.rst`, and the block benches at the crossings of the operating ranges in
+`doc/crossings.rst`.
 
 ## Benches
 
 | Bench | What it runs | Figures |
 |---|---|---|
-| channel | generator, five columns on 20 pF buses, pixel models (5 kOhm, 1 pF), control block in d_cosim behind transistor drivers, 10 MHz clock; one trim line at code 128, whose span sets the code from the DAC's law (base of 512 plus the code), then two judged lines | max_error_lsb, column_current_ua, ramp_current_ua, each code, each bus at counts 26 and 29, trim_code, trimmed_span_error_lsb |
-| offset | one column through the line timing, buses held, pixel rising 16 mV over 256 strobes; each strobe read 45 ns after it rises, where the control block samples it | residual_offset_mv, one mismatch sample a run |
-| noise | .noise of the generator and one column in the conversion and auto-zero states, referred to the pixel; an estimate, since ngspice has no periodic noise analysis | input_noise_uv and its three parts |
+| channel | generator, five columns on 20 pF buses, pixel models (5 kOhm, 1 pF), control block in d_cosim behind transistor drivers, 10 MHz clock; one trim line at code 128, whose span sets the code from the DAC's law (base of 512 plus the code), then one judged line | max_error_lsb, column_current_ua, ramp_current_ua, each code, each bus at counts 21, 27 and 32, each column's lag from bus crossing to decision, trim_code, trimmed_span_error_lsb |
+| offset | one column through the line timing, buses held, pixel rising 10 mV over 160 strobes; each strobe read 45 ns after it rises, where the control block samples it | residual_offset_mv, one mismatch sample a run |
+| noise | .noise of the generator and one column in the conversion and auto-zero states, referred to the pixel, each part also device by device; three more columns measure by transient the share of the sample on X that survives the output storage; an estimate, since ngspice has no periodic noise analysis | input_noise_uv and its parts |
+| comparator | one column after a line that left X 0.1 V past VREF, then a line whose bus crosses the pixel level at a known count (0.25 ns step) | recovery_residue_mv, lag_counts, preamp_gain and the lags of each stage; no row uses it, so CI does not run it, and `signoff sim` and `make crossings` do |
+| boundary | twelve columns on held buses, the pixel 3 LSB either side of each boundary, the first stage's X-side device moved by plus and minus three sigma of the pair's offset, coarse steps of the line timing (0.5 ns step) | wrong_decisions |
 | stability | every loop opened at an amplifier gate with 1 GH and 1 F, one at a time, each bus on its 20 pF | buffer_pm_deg, loop_pm_deg, each loop's margin |
 | startup | supply ramp of 10 us with the pins in their idle state | settle_us, each node's settling |
 | trim | generator alone, binary search on the span over exactly 256 counts | code, span_error_lsb |
@@ -83,6 +100,20 @@ not exist yet. The rows that are not met, and the parts not built, are listed in
 The post scripts in `benches/` (channel, noise, stability and start-up figures) have unit tests in
 `tests/`. The searches and measures written inside the decks' control blocks have no unit tests of
 their own; they are exercised only by running the benches.
+
+`signoff/oloramp.toml` also holds one planted fault, a patch in `tests/faults/` that draws the
+Miller capacitor of the NMOS-input ramp buffer at a quarter of its area; the buffer_phase_margin
+row must catch it. `make crossings` runs the block benches at the crossings of the operating
+ranges, outside CI, and `doc/crossings.rst` records them.
+
+`make layout` draws column_input in Magic (`layout/column_input.tcl`) and writes its GDS and PNG
+into build/layout/. The picture below is that PNG, copied to `doc/column_input_layout.png`. The
+cell is 48.8 x 47.2 um. Outside CI, `signoff run --only drc,lvs` on a configuration of kind
+analog for column_input alone (written by hand in build/layout/, not kept) passed DRC and an LVS
+match against its schematic. The comparator and the column top cell are not drawn yet, so
+`signoff/column.toml` still gives the column no layout.
+
+![column_input drawn in Magic: C_P and C_R as four interleaved units each inside a ring of dummies, and the four mux slices](doc/column_input_layout.png)
 
 ## Use
 
@@ -110,15 +141,18 @@ left is on `signoff/pending`.
 | rtl/ | mrss_control.sv |
 | tb/ | mrss_cosim.sv, the co-simulation top that ngspice runs through d_cosim |
 | benches/ | ngspice decks and their measurement scripts |
-| tests/ | tests of the measurement scripts, with their inputs in tests/cases/ |
-| signoff/ | configuration, the locked limits copy, pending rows |
-| doc/ | design review, design failures, plot of the channel at tt and its script |
+| layout/ | Magic script that draws column_input (C_P and C_R common-centroid with dummies, the mux), and the script of its PNG |
+| tests/ | tests of the measurement scripts, with their inputs in tests/cases/ and planted faults in tests/faults/ |
+| signoff/ | configurations (oloramp.toml, column.toml), the locked limits copies, pending rows |
+| doc/ | line timing, design review, design failures, crossings, plots of the channel at tt and of the drawn column_input |
 
 ## Tools
 
-ngspice 45 with d_cosim and Icarus Verilog 13, xschem, the sky130A kit under `PDK_ROOT`, Python 3
-with pytest, and `signoff`. The plot script also needs matplotlib, which CI does not install.
+ngspice 45 with d_cosim and Icarus Verilog 13, xschem, Magic and KLayout, the sky130A kit under
+`PDK_ROOT`, Python 3 with pytest, and `signoff`. The channel plot script also needs matplotlib,
+which CI does not install.
 
-The `.ci/run` above took 2800 s of wall time on an 8-core machine and 197 core-minutes of CPU
-(11742 s user, 59 s system). The channel bench alone takes about 45 minutes a corner, and its
-four corners run side by side.
+The `.ci/run` above took 2356 s of wall time on an 8-core machine and 199 core-minutes of CPU
+(11870 s user, 75 s system). That is over the 30 minutes and 180 core-minutes that the project
+holds CI to. The channel bench takes 29 to 36 core-minutes a corner on the two-stage comparator
+(its four corners run side by side), against 15 planned, and it is most of both figures.

@@ -18,8 +18,10 @@ module mrss_control #(
 
   // LINE TIMING
   localparam logic [8:0] LINE_END = 9'd287;
+  localparam logic [8:0] AUTO_EQ_END = 9'd4;    // EQ opens half a count later
   localparam logic [8:0] AZ_END = 9'd8;
   localparam logic [8:0] AZO_END = 9'd12;
+  localparam logic [8:0] RAMP2_EQ_END = 9'd16;  // EQ opens half a count later
   localparam logic [8:0] FIRST_STROBE = 9'd21;
   localparam logic [8:0] SECOND_STROBE = 9'd27;
   localparam logic [8:0] WINDOW_START = 9'd32;
@@ -99,8 +101,9 @@ module mrss_control #(
   logic eq_first_half;   // wanted during the first half of next_count
   logic eq_second_half;  // wanted during the second half of count
 
-  assign eq_first_half = next_count <= 9'd4 || (next_count >= 9'd13 && next_count <= 9'd16);
-  assign eq_second_half = count <= 9'd3 || (count >= 9'd12 && count <= 9'd15)
+  assign eq_first_half = next_count <= AUTO_EQ_END
+                         || (next_count > AZO_END && next_count <= RAMP2_EQ_END);
+  assign eq_second_half = count < AUTO_EQ_END || (count >= AZO_END && count < RAMP2_EQ_END)
                           || count == FIRST_STROBE || count == SECOND_STROBE;
 
   always_ff @(posedge clk or negedge rst_n)

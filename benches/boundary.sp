@@ -2,12 +2,12 @@ Oloramp coarse decisions beside the segment boundaries with a three-sigma preamp
 
 * Twelve columns run the coarse steps of the line timing on held buses. Each boundary (256,
 * 512 and 768 LSB) has four columns: the pixel 3 LSB below and 3 LSB above it, each with the
-* preamp offset at plus and minus three sigma. The offset is set on the X-side input device
-* of the preamp by moving its threshold, so it is stored by auto-zero like a real one and
-* comes back on the latch inputs while EQ shorts the preamp outputs. Each column is read at
+* preamp offset at plus and minus three sigma. The offset is set on the X-side input devices
+* of the preamp by moving their threshold, so it is stored by auto-zero like a real one and
+* comes back on the latch inputs while EQ shorts the preamp outputs. benches/boundary.py finds
+* those devices in the column's netlist, schematic or extracted, and writes their alter lines
+* in place of X-SIDE DEVICES. Each column is read at
 * the strobe that decides its boundary: the first strobe for 512, the second for 256 and 768.
-
-.include ../spice/column_wires.sp
 
 .param period=100n edge=2n reset_level=1.4 lsb={0.25/256} beside=3
 .param low1={reset_level-(256-beside)*lsb} high1={reset_level-(256+beside)*lsb}
@@ -97,18 +97,6 @@ xlow3_minus vdd 0 ibias vref pix_low3_minus ramp0 ramp1 ramp2 ramp3 ramp0_select
 xhigh3_plus vdd 0 ibias vref pix_high3_plus ramp0 ramp1 ramp2 ramp3 ramp0_select idle ramp2_coarse second_select az azo eq clk cmp_high3_plus x_high3_plus rsel_high3_plus column
 xhigh3_minus vdd 0 ibias vref pix_high3_minus ramp0 ramp1 ramp2 ramp3 ramp0_select idle ramp2_coarse second_select az azo eq clk cmp_high3_minus x_high3_minus rsel_high3_minus column
 
-xwires_low1_plus x_low1_plus rsel_low1_plus pix_low1_plus cmp_low1_plus column_wires
-xwires_low1_minus x_low1_minus rsel_low1_minus pix_low1_minus cmp_low1_minus column_wires
-xwires_high1_plus x_high1_plus rsel_high1_plus pix_high1_plus cmp_high1_plus column_wires
-xwires_high1_minus x_high1_minus rsel_high1_minus pix_high1_minus cmp_high1_minus column_wires
-xwires_low2_plus x_low2_plus rsel_low2_plus pix_low2_plus cmp_low2_plus column_wires
-xwires_low2_minus x_low2_minus rsel_low2_minus pix_low2_minus cmp_low2_minus column_wires
-xwires_high2_plus x_high2_plus rsel_high2_plus pix_high2_plus cmp_high2_plus column_wires
-xwires_high2_minus x_high2_minus rsel_high2_minus pix_high2_minus cmp_high2_minus column_wires
-xwires_low3_plus x_low3_plus rsel_low3_plus pix_low3_plus cmp_low3_plus column_wires
-xwires_low3_minus x_low3_minus rsel_low3_minus pix_low3_minus cmp_low3_minus column_wires
-xwires_high3_plus x_high3_plus rsel_high3_plus pix_high3_plus cmp_high3_plus column_wires
-xwires_high3_minus x_high3_minus rsel_high3_minus pix_high3_minus cmp_high3_minus column_wires
 
 .control
 set num_threads=1
@@ -117,31 +105,9 @@ set num_threads=1
 * X-side input device of the preamp, pfet_01v8_lvt W=8 L=2: 10.89 mV um over 4 um is 2.72 mV
 * a device, so the pair's difference has 3.85 mV sigma and three sigma is 11.55 mV
 let offset = 3 * sqrt(2) * 10.89e-3 / sqrt(8 * 2)
-echo "preamp_offset_mv = $&offset"
-let threshold = @m.xlow1_plus.x2.xmi1.msky130_fd_pr__pfet_01v8_lvt[delvto] + offset
-alter @m.xlow1_plus.x2.xmi1.msky130_fd_pr__pfet_01v8_lvt[delvto] = threshold
-let threshold = @m.xhigh1_plus.x2.xmi1.msky130_fd_pr__pfet_01v8_lvt[delvto] + offset
-alter @m.xhigh1_plus.x2.xmi1.msky130_fd_pr__pfet_01v8_lvt[delvto] = threshold
-let threshold = @m.xlow2_plus.x2.xmi1.msky130_fd_pr__pfet_01v8_lvt[delvto] + offset
-alter @m.xlow2_plus.x2.xmi1.msky130_fd_pr__pfet_01v8_lvt[delvto] = threshold
-let threshold = @m.xhigh2_plus.x2.xmi1.msky130_fd_pr__pfet_01v8_lvt[delvto] + offset
-alter @m.xhigh2_plus.x2.xmi1.msky130_fd_pr__pfet_01v8_lvt[delvto] = threshold
-let threshold = @m.xlow3_plus.x2.xmi1.msky130_fd_pr__pfet_01v8_lvt[delvto] + offset
-alter @m.xlow3_plus.x2.xmi1.msky130_fd_pr__pfet_01v8_lvt[delvto] = threshold
-let threshold = @m.xhigh3_plus.x2.xmi1.msky130_fd_pr__pfet_01v8_lvt[delvto] + offset
-alter @m.xhigh3_plus.x2.xmi1.msky130_fd_pr__pfet_01v8_lvt[delvto] = threshold
-let threshold = @m.xlow1_minus.x2.xmi1.msky130_fd_pr__pfet_01v8_lvt[delvto] - offset
-alter @m.xlow1_minus.x2.xmi1.msky130_fd_pr__pfet_01v8_lvt[delvto] = threshold
-let threshold = @m.xhigh1_minus.x2.xmi1.msky130_fd_pr__pfet_01v8_lvt[delvto] - offset
-alter @m.xhigh1_minus.x2.xmi1.msky130_fd_pr__pfet_01v8_lvt[delvto] = threshold
-let threshold = @m.xlow2_minus.x2.xmi1.msky130_fd_pr__pfet_01v8_lvt[delvto] - offset
-alter @m.xlow2_minus.x2.xmi1.msky130_fd_pr__pfet_01v8_lvt[delvto] = threshold
-let threshold = @m.xhigh2_minus.x2.xmi1.msky130_fd_pr__pfet_01v8_lvt[delvto] - offset
-alter @m.xhigh2_minus.x2.xmi1.msky130_fd_pr__pfet_01v8_lvt[delvto] = threshold
-let threshold = @m.xlow3_minus.x2.xmi1.msky130_fd_pr__pfet_01v8_lvt[delvto] - offset
-alter @m.xlow3_minus.x2.xmi1.msky130_fd_pr__pfet_01v8_lvt[delvto] = threshold
-let threshold = @m.xhigh3_minus.x2.xmi1.msky130_fd_pr__pfet_01v8_lvt[delvto] - offset
-alter @m.xhigh3_minus.x2.xmi1.msky130_fd_pr__pfet_01v8_lvt[delvto] = threshold
+let offset_mv = 1000 * offset
+echo "preamp_offset_mv = $&offset_mv"
+* X-SIDE DEVICES
 
 save v(vdd) v(cmp_low1_plus) v(cmp_low1_minus) v(cmp_high1_plus) v(cmp_high1_minus)
 + v(cmp_low2_plus) v(cmp_low2_minus) v(cmp_high2_plus) v(cmp_high2_minus)

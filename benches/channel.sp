@@ -7,7 +7,6 @@ Oloramp channel, five columns converting one judged line after a trim line
 * transient can run, because the co-simulated logic cannot restart.
 
 .include ../spice/ramp_generator.sp
-.include ../spice/column_wires.sp
 .include ../spice/bus_wires.sp
 .include ../spice/control_drivers.sp
 
@@ -158,11 +157,12 @@ xcolumn1 vdd_column1 0 ibias vref pix1 ramp0 ramp1 ramp2 ramp3 sel1_0 sel1_1 sel
 xcolumn2 vdd_column2 0 ibias vref pix2 ramp0 ramp1 ramp2 ramp3 sel2_0 sel2_1 sel2_2 sel2_3 az azo eq strobe cmp2 x2 rsel2 column
 xcolumn3 vdd_column3 0 ibias vref pix3 ramp0 ramp1 ramp2 ramp3 sel3_0 sel3_1 sel3_2 sel3_3 az azo eq strobe cmp3 x3 rsel3 column
 xcolumn4 vdd_column4 0 ibias vref pix4 ramp0 ramp1 ramp2 ramp3 sel4_0 sel4_1 sel4_2 sel4_3 az azo eq strobe cmp4 x4 rsel4 column
-xwires0 x0 rsel0 pix0 cmp0 column_wires
-xwires1 x1 rsel1 pix1 cmp1 column_wires
-xwires2 x2 rsel2 pix2 cmp2 column_wires
-xwires3 x3 rsel3 pix3 cmp3 column_wires
-xwires4 x4 rsel4 pix4 cmp4 column_wires
+
+* HOLD LATCHES
+* Each output latch starts set. From the operating point alone it rests at its metastable point,
+* draws about 30 uA until the first strobe and falls either way with the time steps.
+.ic v(xcolumn0.x2.hold_b)=0 v(xcolumn1.x2.hold_b)=0 v(xcolumn2.x2.hold_b)=0 v(xcolumn3.x2.hold_b)=0
++ v(xcolumn4.x2.hold_b)=0
 
 .control
 set num_threads=1

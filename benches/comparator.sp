@@ -5,8 +5,6 @@ Oloramp column comparator recovery and lag
 * its pixel in segment 1, and RAMP1 sweeps through the pixel level at a known count. A second,
 * short run with a quiet previous line gives the settled state at count 12 for comparison.
 
-.include ../spice/column_wires.sp
-
 .param period=100n edge=2n half={period/2-edge}
 .param reset_level=1.4 full_scale=1.0 overdrive=1
 .param line=40
@@ -85,7 +83,6 @@ rclk strobe_source clk 1k
 
 * COLUMN
 xcolumn vdd 0 ibias vref pix ramp0 ramp1 ramp2 ramp3 sel0 sel1 sel2 sel3 az azo eq clk cmp x rsel column
-xwires x rsel pix cmp column_wires
 
 .nodeset v(xcolumn.x2.hold)=0 v(xcolumn.x2.hold_b)={vdd}
 

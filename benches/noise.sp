@@ -18,7 +18,6 @@ Oloramp input-referred noise estimate from .noise
 
 .include ../spice/ramp_generator.sp
 .include ../spice/bus_wires.sp
-.include ../spice/column_wires.sp
 
 .param autozero=0
 
@@ -47,7 +46,6 @@ xbus1 bus1 ramp1 bus_wire
 xbus2 bus2 ramp2 bus_wire
 xbus3 bus3 ramp3 bus_wire
 xcolumn vdd 0 ibias vref pix ramp0 ramp1 ramp2 ramp3 low sel1 low low auto auto low low cmp x rsel column
-xwires x rsel pix cmp column_wires
 
 * DC PATHS
 * X and the latch-side plates float in conversion; 1 GOhm without noise sets their operating
@@ -93,9 +91,6 @@ xshare_early vdd 0 share_ibias share_vref share_pix share_ramp0 share_ramp1 shar
 + share_az share_azo share_eq low share_cmp_early share_x_early share_rsel_early column
 xshare_late vdd 0 share_ibias share_vref share_pix share_ramp0 share_ramp1 share_ramp2 share_ramp3 high low low low
 + share_az share_azo share_eq low share_cmp_late share_x_late share_rsel_late column
-xshare_wires_none share_x_none share_rsel_none share_pix share_cmp_none column_wires
-xshare_wires_early share_x_early share_rsel_early share_pix share_cmp_early column_wires
-xshare_wires_late share_x_late share_rsel_late share_pix share_cmp_late column_wires
 
 .control
 set num_threads=1

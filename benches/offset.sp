@@ -7,8 +7,6 @@ Oloramp column residual offset after auto-zero
 * residual offset referred to the pixel. The direction matters because latch kickback leaves
 * the comparator with some hysteresis at X.
 
-.include ../spice/column_wires.sp
-
 .param period=100n edge=2n half={period/2-edge}
 .param reset_level=1.4 sweep=5m strobes=160
 
@@ -65,7 +63,6 @@ rclk clk_source clk 1k
 
 * COLUMN
 xcolumn vdd 0 ibias vref pix ramp0 ramp1 ramp2 ramp3 sel0 sel1 sel2 sel3 az azo eq clk cmp x rsel column
-xwires x rsel pix cmp column_wires
 
 * the output latch is bistable while the comparator rests, so its state is suggested
 .nodeset v(xcolumn.x2.hold)=0 v(xcolumn.x2.hold_b)={vdd}

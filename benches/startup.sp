@@ -7,7 +7,6 @@ Oloramp start-up from a supply ramp
 
 .include ../spice/ramp_generator.sp
 .include ../spice/bus_wires.sp
-.include ../spice/column_wires.sp
 
 .param rise_start=1u rise_end=11u
 
@@ -35,7 +34,6 @@ vpixel pix_source 0 1.4
 rpixel pix_source pix 5k
 cline pix 0 1p
 xcolumn vdd 0 ibias vref pix ramp0 ramp1 ramp2 ramp3 sel0 low low low az azo low low cmp x rsel column
-xwires x rsel pix cmp column_wires
 
 .control
 set num_threads=1

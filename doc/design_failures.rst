@@ -2,7 +2,8 @@ Design failures
 ===============
 
 Each note gives what failed, why, and what was changed. Every figure is from the schematic, at
-tt unless the note says otherwise, and each note names the run it came from. Runs named "block
+tt, unless the note names the extracted column or another corner, and each note names the run it
+came from. Runs named "block
 bench" were scratch decks around one cell during its first cut; they are not kept in the
 project, so their figures are history. The present figures are in the README, from the CI run
 recorded there.
@@ -350,5 +351,84 @@ things remain:
   and 991.5 but 1.61 and 1.48 for those at 259.5 and 512.75. The endpoint line through the two
   outer levels then tilts the middle ones by up to 2.3 LSB.
 
-We have not found the cause of either yet. The second stage is not equalised with the first,
-so it can keep a memory of the coarse overdrive, and we will look there first.
+The causes were found afterwards in the latch and in the mux, and the two notes that follow give
+them.
+
+Latch too slow to decide at ss_cold
+-----------------------------------
+
+*Run: ``signoff sim`` of the boundary and channel benches at the four corners on the schematic,
+before and after the change.*
+
+The coarse decisions at ss_cold were lost in the latch, not in the preamp. The latch input pair
+(pfet_01v8 W=4 L=2) has its gates near VREF, and at 1.62 V and -20 C it carried 0.65 uA against
+7.8 uA at tt. After each strobe its drains came back from below ground, so an input of 10 to
+30 mV had not resolved 45 ns later, when the control block samples the decision. The boundary
+bench read mid-supply or the previous state in four of twelve columns. The second stage was not
+equalised either, and it carried up to 220 mV from the coarse overdrive into the first counts of
+the fine sweep.
+
+The latch input pair is now W=8 L=1 (the same gate area, so the same 2 mV sigma) and its tail
+W=1 L=0.5, and MS8 shorts the second stage's outputs together with the first stage's whenever
+EQ is asserted. A 10 mV input resolves in about 25 ns at ss_cold, and the boundary bench reads
+no wrong decision at any corner. This is the third attempt on the codes row, after the line
+timing and the two-stage comparator.
+
+Ramp mux too slow at ss_cold
+----------------------------
+
+*Run: ``signoff sim`` of the channel bench at ss_cold with the faster latch, and a scratch copy
+with the mux devices changed.*
+
+With the latch fixed, the channel still read 2.30 LSB at ss_cold. The level at 511.25 sits 1.27
+LSB above RAMP2's held start there. The mux passes 0.9 V from a 1.62 V supply at -20 C, where
+both devices of a W=1 L=0.15 transmission gate are barely on, and its on-resistance times C_R
+was about one count (0.03 count at tt). After the switch from RAMP3 at count 27.5, X came back
+from about 124 mV so slowly that it was still above its threshold when RAMP2 swept through, and
+the first fine strobe read crossed. Standard devices would need W=8 to reach 0.14 count. The
+mux now uses nfet_01v8_lvt W=2 L=0.15 and pfet_01v8_lvt W=2 L=0.35, about 0.025 count at
+ss_cold, and the scratch run read 0.80 LSB there.
+
+Lag from bus crossing to strobe includes the strobe rounding
+------------------------------------------------------------
+
+*Run: the channel bench at the four corners on the schematic.*
+
+The channel bench prints each column's lag from the moment its bus crosses the pixel level to the
+first strobe that saw it. That figure contains the rounding to the next whole count, so levels at
+.25, .5 and .75 of a count spread by about 0.75 count whatever the comparator does, and
+lag_spread_counts cannot come within 0.3 count of D. The continuous delay from X to the latch,
+read on ideal buses in a scratch deck, is 1.1 to 1.6 counts and agrees across levels within
+about 0.16 count. The channel's own figures are the codes, which the codes row judges.
+
+Channel bench still 26 to 36 minutes a corner
+---------------------------------------------
+
+*Run: scratch copies of the channel bench at tt and ss_hot on the schematic, one core each.*
+
+The third attempt at the bench's time made the control block its own clock and reset inside the
+co-simulation, so that no analog clock edge needs time points, with a 25 ns co-simulation delay
+and a 20 ns step limit, and set each output latch at the start. It cut tt from 34.6 to 26.4
+minutes (41114 to 23692 accepted points) with the same codes, but changed three codes at ss_hot,
+and it samples each decision 25 ns after its strobe where the control block samples at 50 ns.
+We did not take it. The KLU solver failed at the operating point, one inverter a control driver
+bought nothing, and chgtol=1e-13 moved control edges by 0.8 ns and decisions by a count. About
+55% of the time is device evaluation and 30% the sparse solver, and a count with a strobe still
+costs about 45 points, most of them recovering after each bridge edge. Only the output latches'
+start state was kept. The bench stays at about 30 minutes a corner, and CI over its 30 minutes.
+
+Drawn latch offset by its own clock coupling
+--------------------------------------------
+
+*Run: ``signoff sim`` of the offset bench at tt, 30 samples, on the extracted column of the first
+drawing and of the mirrored one, and scratch copies of the deck with mismatch off.*
+
+The first drawing of the column read a mean offset of +2.40 mV at the pixel against about zero on
+the schematic (sigma 0.73 mV against 0.49). Removing couplings one group at a time in a copy of
+the extracted netlist showed it came from the latch's own regenerating nodes: s_x coupled 2.24 fF
+to clk_b and s_r 0.78 fF, so each strobe pushed more charge into one side and moved the latch's
+decision point by about 13 mV at its inputs, which the output offset storage cannot cancel. The
+latch is now drawn as a mirror image, with clk_b spanning both halves equally (0.92 fF to each
+side), p_x and p_r on one shared track, and s_x and s_r between grounded metal3 shields. The mean
+fell to +0.08 mV and the sigma to 0.51 mV. The couplings of the storage nodes to eq_on and az_on
+were left, because those lines settle before any decision.

@@ -119,7 +119,7 @@ changed plan; its three findings are 17 to 19.
        time constants after the equalisation it follows (strobes at 21 and 27)
      - ``boundary``: twelve columns, pixel 3 LSB either side of each boundary, preamp offset at plus
        and minus three sigma, wrong decisions counted at every corner (row ``boundary_decisions``).
-       Met at tt, ss_hot and ff_hot; 4 wrong decisions at ss_cold, pending
+       No wrong decision at any corner since finding 20 was fixed
    * - 14
      - The preamp stored the previous line's overdrive: the pixel returned to reset while X floated,
        the preamp saturated and had not recovered when the storage opened, so the lag from bus
@@ -166,3 +166,45 @@ changed plan; its three findings are 17 to 19.
      - low
      - Each bus is printed at counts 21, 27 and 32
      - ``channel``: ``bus*_count21``, ``bus*_count27``, ``bus*_count32``
+
+Findings at the slow corners and on the drawn column
+----------------------------------------------------
+
+The runs at the four corners on the two-stage comparator, and the first extraction of the drawn
+column, gave three more. They are design faults of the circuit and the drawing, not of the plan,
+and each is also in ``doc/design_failures.rst``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 20
+     - At ss_cold the latch input pair carried 0.65 uA and had not resolved a 10 to 30 mV input
+       when the decision was sampled, so 4 of 12 coarse decisions beside the boundaries were
+       wrong; the unequalised second stage carried the coarse overdrive into the fine sweep
+     - high
+     - Latch input pair W=8 L=1 and tail W=1 L=0.5 (same gate area), second stage equalised with
+       the first (MS8)
+     - ``boundary`` (row ``boundary_decisions``) and ``channel`` (row ``codes``) at every corner,
+       on the extracted column
+   * - 21
+     - The mux passes 0.9 V from 1.62 V at -20 C with both pass devices barely on (one count of
+       R_on C_R), so after the last coarse switch X had not settled when RAMP2 swept through a
+       level just above its start
+     - high
+     - Pass devices nfet_01v8_lvt W=1 L=0.15 and pfet_01v8_lvt W=1 L=0.35 (0.045 count at worst,
+       0.82 before)
+     - ``channel`` (row ``codes``) at ss_cold, on the extracted column
+   * - 22
+     - The first drawing coupled clk_b 2.24 fF to one regenerating node of the latch and 0.78 fF
+       to the other, a +2.4 mV systematic offset at the pixel that the storage cannot cancel
+     - medium
+     - Latch drawn as a mirror image, clk_b equal on both halves, regenerating nodes between
+       grounded shields
+     - ``offset`` of ``signoff/column.toml`` on the extracted column (the sample mean is in the
+       README)

@@ -1,63 +1,10 @@
-set out build/layout
-file mkdir $out
 cellname rename (UNNAMED) column_input
 load column_input
-snap internal
-
-# HELPERS
-proc rect {layer x1 y1 x2 y2} {
-    box ${x1}um ${y1}um ${x2}um ${y2}um
-    paint $layer
-}
-
-proc pad {layer x y half} {
-    rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
-}
-
-proc via1 {x y} {
-    pad m1 $x $y 0.16
-    pad m2 $x $y 0.16
-    pad via1 $x $y 0.13
-}
-
-proc via2 {x y} {
-    pad m2 $x $y 0.185
-    pad m3 $x $y 0.2
-    pad via2 $x $y 0.14
-}
-
-proc via4 {x y} {
-    pad m4 $x $y 0.8
-    pad m5 $x $y 0.8
-    pad via4 $x $y 0.59
-}
-
-proc wire {layer width x1 y1 x2 y2} {
-    set h [expr {$width / 2.0}]
-    rect $layer [expr {min($x1, $x2) - $h}] [expr {min($y1, $y2) - $h}] \
-        [expr {max($x1, $x2) + $h}] [expr {max($y1, $y2) + $h}]
-}
-
-proc pin {name layer x1 y1 x2 y2 index} {
-    box ${x1}um ${y1}um ${x2}um ${y2}um
-    label $name c $layer
-    port make $index
-}
-
-set cells [dict create]
-proc place {name device x y args} {
-    global cells
-    set key "$device $args"
-    if {![dict exists $cells $key]} {
-        dict set cells $key [magic::gencell_makecell sky130::sky130_fd_pr__$device {*}$args]
-    }
-    box 0 0 0 0
-    getcell [dict get $cells $key] child 0 0 parent ${x}um ${y}um
-    identify $name
-}
 
 # DEVICE SIZES
 set small {w 1 l 0.15 nf 1}
+set pass_n {w 1 l 0.15 nf 1}    ;# lvt, so the pass gate conducts at mid-rail at 1.62 V and -20 C
+set pass_p {w 1 l 0.35 nf 1}    ;# shortest pfet_01v8_lvt
 set long {w 0.42 l 8 nf 1}
 set unit {w 4.93 l 4.93}    ;# four of these model 0.2% above one 10 x 10 um unit
 
@@ -89,8 +36,8 @@ for {set k 0} {$k < 4} {incr k} {
 
     place MP${k}B pfet_01v8 $xc $yPB {*}$long viagb 100
     place MP${k}A pfet_01v8 $xc $yPA {*}$small
-    place MP${k}T pfet_01v8 $xc $yPT {*}$small
-    place MN${k}T nfet_01v8 $xc $yNT {*}$small
+    place MP${k}T pfet_01v8_lvt $xc $yPT {*}$pass_p
+    place MN${k}T nfet_01v8_lvt $xc $yNT {*}$pass_n
     place MN${k}B nfet_01v8 $xc $yNB {*}$small
     place MN${k}A nfet_01v8 $xc $yNA {*}$long viagt 100
 
@@ -254,11 +201,3 @@ for {set c 1} {$c <= 4} {incr c} {
 set xX [expr {$xa + $pitch_x - 0.73}]
 wire m5 1.6 $xX $yX [expr {$xa + 4 * $pitch_x - 0.73}] $yX
 pin X m5 [expr {$xX - 0.8}] [expr {$yX - 0.8}] [expr {$xX + 0.8}] [expr {$yX + 0.8}] 13
-
-# WRITE
-select top cell
-expand
-cd $out
-writeall force
-gds write column_input.gds
-quit -noprompt

@@ -18,6 +18,7 @@ C {devices/ipin.sym} 40 240 0 0 {name=p11 lab=SEL3}
 C {devices/iopin.sym} 40 260 0 0 {name=p12 lab=RSEL}
 C {devices/iopin.sym} 40 280 0 0 {name=p13 lab=X}
 T {COUPLING CAPACITORS} 200 120 0 0 0.2 0.2 {}
+T {lvt pass devices, on at mid-rail with 1.62 V at -20 C} 1180 470 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 200 200 0 0 {name=C1 model=cap_mim_m3_1 W=4.93 L=4.93 MF=4 spiceprefix=X}
 C {devices/lab_pin.sym} 200 170 2 0 {name=l14 lab=X}
 C {devices/lab_pin.sym} 200 230 2 0 {name=l15 lab=PIX}
@@ -100,7 +101,7 @@ C {devices/lab_pin.sym} 1000 370 2 0 {name=l30 lab=sel_on0}
 C {devices/lab_pin.sym} 1000 430 2 0 {name=l31 lab=VSS}
 C {devices/lab_pin.sym} 960 400 0 0 {name=l32 lab=sel_b0}
 C {devices/lab_pin.sym} 1000 400 2 0 {name=l33 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1240 400 0 0 {name=MN0T
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1240 400 0 0 {name=MN0T
 W=1
 L=0.15
 nf=1
@@ -111,16 +112,16 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=nfet_01v8
+model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 1260 370 2 0 {name=l34 lab=RAMP0}
 C {devices/lab_pin.sym} 1260 430 2 0 {name=l35 lab=RSEL}
 C {devices/lab_pin.sym} 1220 400 0 0 {name=l36 lab=sel_on0}
 C {devices/lab_pin.sym} 1260 400 2 0 {name=l37 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 1500 400 0 0 {name=MP0T
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1500 400 0 0 {name=MP0T
 W=1
-L=0.15
+L=0.35
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -129,7 +130,7 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=pfet_01v8
+model=pfet_01v8_lvt
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 1520 370 2 0 {name=l38 lab=RAMP0}
@@ -208,7 +209,7 @@ C {devices/lab_pin.sym} 480 570 2 0 {name=l54 lab=sel_on1}
 C {devices/lab_pin.sym} 480 630 2 0 {name=l55 lab=VSS}
 C {devices/lab_pin.sym} 440 600 0 0 {name=l56 lab=sel_b1}
 C {devices/lab_pin.sym} 480 600 2 0 {name=l57 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 720 600 0 0 {name=MN1T
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 720 600 0 0 {name=MN1T
 W=1
 L=0.15
 nf=1
@@ -219,16 +220,16 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=nfet_01v8
+model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 740 570 2 0 {name=l58 lab=RAMP1}
 C {devices/lab_pin.sym} 740 630 2 0 {name=l59 lab=RSEL}
 C {devices/lab_pin.sym} 700 600 0 0 {name=l60 lab=sel_on1}
 C {devices/lab_pin.sym} 740 600 2 0 {name=l61 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 980 600 0 0 {name=MP1T
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 980 600 0 0 {name=MP1T
 W=1
-L=0.15
+L=0.35
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -237,7 +238,7 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=pfet_01v8
+model=pfet_01v8_lvt
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 1000 570 2 0 {name=l62 lab=RAMP1}
@@ -316,7 +317,7 @@ C {devices/lab_pin.sym} 2040 570 2 0 {name=l78 lab=sel_on2}
 C {devices/lab_pin.sym} 2040 630 2 0 {name=l79 lab=VSS}
 C {devices/lab_pin.sym} 2000 600 0 0 {name=l80 lab=sel_b2}
 C {devices/lab_pin.sym} 2040 600 2 0 {name=l81 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 200 800 0 0 {name=MN2T
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 800 0 0 {name=MN2T
 W=1
 L=0.15
 nf=1
@@ -327,16 +328,16 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=nfet_01v8
+model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 220 770 2 0 {name=l82 lab=RAMP2}
 C {devices/lab_pin.sym} 220 830 2 0 {name=l83 lab=RSEL}
 C {devices/lab_pin.sym} 180 800 0 0 {name=l84 lab=sel_on2}
 C {devices/lab_pin.sym} 220 800 2 0 {name=l85 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 460 800 0 0 {name=MP2T
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 460 800 0 0 {name=MP2T
 W=1
-L=0.15
+L=0.35
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -345,7 +346,7 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=pfet_01v8
+model=pfet_01v8_lvt
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 480 770 2 0 {name=l86 lab=RAMP2}
@@ -424,7 +425,7 @@ C {devices/lab_pin.sym} 1520 770 2 0 {name=l102 lab=sel_on3}
 C {devices/lab_pin.sym} 1520 830 2 0 {name=l103 lab=VSS}
 C {devices/lab_pin.sym} 1480 800 0 0 {name=l104 lab=sel_b3}
 C {devices/lab_pin.sym} 1520 800 2 0 {name=l105 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1760 800 0 0 {name=MN3T
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1760 800 0 0 {name=MN3T
 W=1
 L=0.15
 nf=1
@@ -435,16 +436,16 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=nfet_01v8
+model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 1780 770 2 0 {name=l106 lab=RAMP3}
 C {devices/lab_pin.sym} 1780 830 2 0 {name=l107 lab=RSEL}
 C {devices/lab_pin.sym} 1740 800 0 0 {name=l108 lab=sel_on3}
 C {devices/lab_pin.sym} 1780 800 2 0 {name=l109 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 2020 800 0 0 {name=MP3T
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2020 800 0 0 {name=MP3T
 W=1
-L=0.15
+L=0.35
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -453,7 +454,7 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=pfet_01v8
+model=pfet_01v8_lvt
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 2040 770 2 0 {name=l110 lab=RAMP3}

@@ -92,28 +92,34 @@ The line timing is in `doc/line_timing.rst`, the plan's review and the findings 
 | offset | one column through the line timing, buses held, pixel rising 10 mV over 160 strobes; each strobe read 45 ns after it rises, where the control block samples it | residual_offset_mv, one mismatch sample a run |
 | noise | .noise of the generator and one column in the conversion and auto-zero states, referred to the pixel, each part also device by device; three more columns measure by transient the share of the sample on X that survives the output storage; an estimate, since ngspice has no periodic noise analysis | input_noise_uv and its parts |
 | comparator | one column after a line that left X 0.1 V past VREF, then a line whose bus crosses the pixel level at a known count (0.25 ns step) | recovery_residue_mv, lag_counts, preamp_gain and the lags of each stage; no row uses it, so CI does not run it, and `signoff sim` and `make crossings` do |
-| boundary | twelve columns on held buses, the pixel 3 LSB either side of each boundary, the first stage's X-side device moved by plus and minus three sigma of the pair's offset, coarse steps of the line timing (0.5 ns step) | wrong_decisions |
+| boundary | a command (`benches/boundary.py`) that finds the first stage's X-side input devices in the column's netlist, schematic or extracted, and runs `benches/boundary.sp` with them: twelve columns on held buses, the pixel 3 LSB either side of each boundary, those devices moved by plus and minus three sigma of the pair's offset, coarse steps of the line timing (0.5 ns step) | wrong_decisions |
 | stability | every loop opened at an amplifier gate with 1 GH and 1 F, one at a time, each bus on its 20 pF | buffer_pm_deg, loop_pm_deg, each loop's margin |
 | startup | supply ramp of 10 us with the pins in their idle state | settle_us, each node's settling |
 | trim | generator alone, binary search on the span over exactly 256 counts | code, span_error_lsb |
 
-The post scripts in `benches/` (channel, noise, stability and start-up figures) have unit tests in
-`tests/`. The searches and measures written inside the decks' control blocks have no unit tests of
+The post scripts in `benches/` (channel, noise, stability and start-up figures) and the boundary
+bench's device search have unit tests in `tests/`. The searches and measures written inside the decks' control blocks have no unit tests of
 their own; they are exercised only by running the benches.
 
 `signoff/oloramp.toml` also holds one planted fault, a patch in `tests/faults/` that draws the
 Miller capacitor of the NMOS-input ramp buffer at a quarter of its area; the buffer_phase_margin
-row must catch it. `make crossings` runs the block benches at the crossings of the operating
+row must catch it. `signoff/column.toml` holds the layout fault named above. `make crossings` runs the block benches at the crossings of the operating
 ranges, outside CI, and `doc/crossings.rst` records them.
 
-`make layout` draws column_input in Magic (`layout/column_input.tcl`) and writes its GDS and PNG
-into build/layout/. The picture below is that PNG, copied to `doc/column_input_layout.png`. The
-cell is 48.8 x 47.2 um. Outside CI, `signoff run --only drc,lvs` on a configuration of kind
-analog for column_input alone (written by hand in build/layout/, not kept) passed DRC and an LVS
-match against its schematic. The comparator and the column top cell are not drawn yet, so
-`signoff/column.toml` still gives the column no layout.
+`make layout` draws the whole column in Magic (`layout/column.tcl`, with `layout/column_input.tcl`
+and the drawing helpers in `layout/draw.tcl`) and writes its GDS and PNG into build/layout/. The
+comparator sits below column_input, mirror-symmetric about the column's centre line: each input
+pair as an ABBA row of four halves, the four output offset storage capacitors matched inside a
+ring of dummies, the auto-zero switch on X with its dummy beside it, and the latch, drawn as a
+mirror image between grounded shields, at the far end from X. C_P and C_R are four interleaved
+units each inside a ring of dummies, with the mux slices at the top edge. The cell is 51.8 x
+184.8 um (9571 um2). `signoff/column.toml` checks it (DRC in the kit's KLayout deck and Magic's
+full rules, LVS against the schematic, extraction) and runs the offset row on the extracted
+column, and `signoff/oloramp.toml` simulates every column of every bench as extracted (wiring
+capacitance only). A planted layout fault, a via left out of the load bias line, must be caught
+by LVS. The picture is the build's PNG, copied to `doc/column_layout.png`.
 
-![column_input drawn in Magic: C_P and C_R as four interleaved units each inside a ring of dummies, and the four mux slices](doc/column_input_layout.png)
+![The column drawn in Magic: mux and coupling capacitors at the top, comparator below](doc/column_layout.png)
 
 ## Use
 
@@ -137,14 +143,14 @@ left is on `signoff/pending`.
 | Folder | Contents |
 |---|---|
 | xschem/ | leaf cells (ramp_source, ramp_string, ramp_buffer_p, ramp_buffer_n, column with column_input and comparator) |
-| spice/ | levels above the leaves: ramp_generator, column and bus wire loads, control drivers |
+| spice/ | levels above the leaves: ramp_generator, bus wire loads, control drivers |
 | rtl/ | mrss_control.sv |
 | tb/ | mrss_cosim.sv, the co-simulation top that ngspice runs through d_cosim |
 | benches/ | ngspice decks and their measurement scripts |
-| layout/ | Magic script that draws column_input (C_P and C_R common-centroid with dummies, the mux), and the script of its PNG |
+| layout/ | Magic scripts that draw the column (column_input and comparator) and the script of its PNG |
 | tests/ | tests of the measurement scripts, with their inputs in tests/cases/ and planted faults in tests/faults/ |
 | signoff/ | configurations (oloramp.toml, column.toml), the locked limits copies, pending rows |
-| doc/ | line timing, design review, design failures, crossings, plots of the channel at tt and of the drawn column_input |
+| doc/ | line timing, design review, design failures, crossings, plots of the channel at tt and of the drawn column |
 
 ## Tools
 

@@ -10,9 +10,9 @@ once more, outside CI, at the crossings that the specification's ranges allow:
 - slow devices with resistors and capacitors low, at 1.62 V and -20 C (ss_cold_passives_low);
 - fast devices with resistors and capacitors high, at 1.98 V and 85 C (ff_hot_passives_high).
 
-The crossings are corners of ``benches/crossings.toml``, which CI does not run. Every figure
-below is from the schematic. ``make crossings`` runs them all; the commands named below run
-one block each.
+The crossings are corners of ``benches/crossings.toml``, which CI does not run. The ramp
+generator's figures are from the schematic and the column's from the extracted column.
+``make crossings`` runs them all; the commands named below run one block each.
 
 Ramp generator
 --------------
@@ -58,7 +58,9 @@ two-stage comparator.
 Column
 ------
 
-Run: the same command, two-stage comparator, boundary bench at a 0.5 ns step.
+Run: ``signoff sim benches/crossings.toml comparator boundary --corner
+ss_cold_passives_low,ff_hot_low_supply,ff_hot_passives_high -j 2 --out build/crossings``, on the
+extracted column (faster latch, second stage equalised, lvt mux) as drawn by ``make layout``.
 
 .. list-table::
    :header-rows: 1
@@ -70,32 +72,32 @@ Run: the same command, two-stage comparator, boundary bench at a 0.5 ns step.
      - ff_hot_passives_high
    * - preamp settling residue at X when the storage opens (uV)
      - small share of an LSB
-     - 0.49
-     - 0.84
-     - 0.43
+     - 22.6
+     - 8.7
+     - 7.7
    * - first stage lag (counts)
      -
-     - 0.71
-     - 0.71
-     - 0.72
+     - 1.31
+     - 1.26
+     - 1.37
    * - lag to the latch inputs (counts)
      -
-     - 1.53
-     - 1.48
-     - 1.59
+     - 2.37
+     - 2.43
+     - 2.61
    * - strobes from bus crossing to decision (counts)
      -
-     - 2
-     - 2
+     - 3
+     - 3
      - 2
    * - wrong coarse decisions, three-sigma preamp offset
      - 0
-     - 6
+     - 0
      - 0
      - 0
 
-The comparator recovers and decides alike at the three crossings. The coarse decisions beside
-the boundaries fail at the cold crossing, as they do at the sign-off corner ss_cold (4 of 12
-wrong). The wrong decisions follow the sign of the planted offset, so at low temperature more
-of the stored offset is left at the coarse strobes than the 4.5 time constants allow for. This
-is listed in ``signoff/pending`` under the row boundary_decisions.
+The coarse decisions beside the boundaries hold at the three crossings, as at the four sign-off
+corners. The extracted column's first stage is slower than the schematic's (1.26 to 1.37 counts
+here, against 0.71 to 0.72 on the earlier schematic), because of the wiring on its outputs, and
+the decision comes three strobes after the bus crossing at two crossings. This is the lag that
+misses the codes row at ss_hot, listed in ``signoff/pending``.

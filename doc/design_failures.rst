@@ -432,3 +432,38 @@ latch is now drawn as a mirror image, with clk_b spanning both halves equally (0
 side), p_x and p_r on one shared track, and s_x and s_r between grounded metal3 shields. The mean
 fell to +0.08 mV and the sigma to 0.51 mV. The couplings of the storage nodes to eq_on and az_on
 were left, because those lines settle before any decision.
+
+Codes at ss_hot on the extracted column
+---------------------------------------
+
+*Run: ``signoff sim`` of the channel bench at ss_cold and ss_hot on the extracted column, against
+the same bench on the schematic with the faster latch and second-stage equalising.*
+
+On the extracted column the channel reads 0.81 LSB at ss_cold but 2.26 LSB at ss_hot (codes 5,
+261, 511, 514, 994), where the schematic read 1.24 (4, 261, 511, 514, 993). The lag from bus
+crossing to decision is 2.45 to 3.04 counts at ss_hot, about 0.5 to 1 count more than the head
+start of 2 counts, so a level in the top part of a segment is never seen before the sweep ends.
+The level at 511.25, 0.75 LSB below the RAMP1/RAMP2 boundary, correctly took segment 1 and then
+read its end code, 511, while the endpoint line through the outer levels expects 513.3. The
+drawn wiring adds about 27 fF to each first-stage output, on top of the MOS capacitors that set
+the stage's time constant, and the first stage is slowest at ss_hot. The comparator bench at
+ss_hot (``signoff sim signoff/oloramp.toml comparator --corner ss_hot``, with and without
+``--schematic``) reads a first-stage lag of 1.69 counts on the extracted column against 0.94 on
+the schematic, and a lag to the latch inputs of 2.87 against 2.07 counts. This is the third recorded
+attempt on the codes row (after the line timing and the two-stage comparator), so the row stays
+pending with its best figure. The next step is to take the wiring out of the MOS capacitors, so
+that the drawn first stage has the schematic's time constant.
+
+Column current on the extracted column
+--------------------------------------
+
+*Run: the same two channel runs, and the CI run in the README at tt.*
+
+The extracted column draws 3.02 uA at ss_cold and 3.24 uA at ss_hot, against 2.21 and 2.37 uA on
+the schematic. The difference, about 0.85 uA at 1.62 V in both, is dynamic: the latch clock
+(clk_b, 14.7 fF of wiring), the regenerating nodes (13 fF each) and the latch's other internal
+nodes add about 50 fF that is charged every count at 10 MHz. In the CI run in the README the
+extracted column draws 3.77 uA at tt, against 2.79 uA on the schematic, so the row (3 uA at tt)
+is missed on the drawn column. The budget gave the latch and its clock 0.5
+uA, without wiring. The faster latch had already raised the schematic's current at tt from 2.67
+to 2.79 uA.

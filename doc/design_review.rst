@@ -170,8 +170,8 @@ changed plan; its three findings are 17 to 19.
 Findings at the slow corners and on the drawn column
 ----------------------------------------------------
 
-The runs at the four corners on the two-stage comparator, and the first extraction of the drawn
-column, gave three more. They are design faults of the circuit and the drawing, not of the plan,
+The runs at the four corners on the two-stage comparator and on the extracted column gave five
+more. They are design faults of the circuit and the drawing, not of the plan,
 and each is also in ``doc/design_failures.rst``.
 
 .. list-table::
@@ -208,3 +208,17 @@ and each is also in ``doc/design_failures.rst``.
        grounded shields
      - ``offset`` of ``signoff/column.toml`` on the extracted column (the sample mean is in the
        README)
+   * - 23
+     - The drawn wiring adds about 27 fF to each first-stage output, so the first stage's time
+       constant at ss_hot grows from 0.94 to 1.69 counts and the lag passes the head start by up
+       to a count: 2.26 LSB at ss_hot on the extracted column
+     - high
+     - Not fixed yet. The MOS capacitors that set the time constant must give up the wiring's
+       share
+     - ``channel`` (row ``codes``) at ss_hot, pending; ``comparator`` bench's stage lags
+   * - 24
+     - About 50 fF of drawn wiring on the latch clock and the regenerating nodes, charged every
+       count, adds about 0.85 uA to the column
+     - medium
+     - Not fixed yet
+     - ``channel`` (row ``column_current``), pending

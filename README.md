@@ -31,52 +31,61 @@ specification's 264 (see `doc/line_timing.rst`).
 
 ## Results
 
-Every figure below comes from one run, the `.ci/run` of commit 95157ee on a clean clone with an
+Every figure below comes from one run, the `.ci/run` of commit ed814ea on a clean clone with an
 empty HOME (2026-12-21). It runs `signoff run` on `signoff/column.toml` and on
 `signoff/oloramp.toml`, the latter at the four corners of the specification (tt 1.80 V 27 C,
-ss_cold 1.62 V -20 C, ss_hot 1.62 V 85 C, ff_hot 1.98 V 85 C). Both ended `SIGNOFF OPEN`, with
-every failure on `signoff/pending`. Every figure is from the transistor schematic (xschem leaf
-cells netlisted by the build, with estimated wire loads). Nothing is extracted from a layout yet,
-and the real-number model does not exist yet.
+ss_cold 1.62 V -20 C, ss_hot 1.62 V 85 C, ff_hot 1.98 V 85 C). `signoff/column.toml` ended
+`SIGNOFF PASS` and `signoff/oloramp.toml` ended `SIGNOFF OPEN`, with every failure on
+`signoff/pending`. Every column in every bench is the extracted column (Magic, wiring
+capacitance only), and the ramp generator is its transistor schematic (xschem leaf cells
+netlisted by the build, with estimated bus wire loads). The real-number model does not exist yet.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot | Met |
 |---|---|---|---|---|---|---|
-| codes_typical, codes: largest code error after endpoint correction | 2 LSB | 0.26 | 2.30 | 2.26 | 1.35 | tt and ff_hot |
-| column_current: one column, mean over a line | 3 uA (tt) | 2.67 | | | | yes |
-| column_current_stretch | 1.5 uA (tt) | 2.67 | | | | stretch, no |
+| codes_typical, codes: largest code error after endpoint correction | 2 LSB | 1.73 | 0.81 | 2.26 | 1.84 | all but ss_hot |
+| column_current: one column, mean over a line | 3 uA (tt) | 3.77 | | | | no |
+| column_current_stretch | 1.5 uA (tt) | 3.77 | | | | stretch, no |
 | ramp_current: shared generator, mean over a line | 1000 uA (tt) | 786 | | | | yes |
-| offset: residual sigma at the pixel, 30 samples, every sample crossed (-0.94 to +1.50 mV) | 1.0 mV | 0.49 | | | | yes |
-| noise: input-referred estimate at 85 C | 450 uV | 412.6 | 391.1 | 391.1 | 449.2 | yes |
+| offset: residual sigma at the pixel, 30 samples, every sample crossed (-1.76 to +1.06 mV) | 1.0 mV | 0.67 | | | | yes |
+| noise: input-referred estimate at 85 C | 450 uV | 367.4 | 348.4 | 348.4 | 401.1 | yes |
 | buffer_phase_margin | 55 deg | 75.9 | 78.1 | 81.2 | 64.8 | yes |
 | loop_phase_margin | 55 deg | 71.1 | 75.7 | 76.8 | 60.7 | yes |
-| startup: settling after the supply ramp | 20 us | 5.68 | 7.36 | 8.50 | 4.46 | yes |
+| startup: settling after the supply ramp | 20 us | 7.42 | 9.20 | 10.78 | 6.20 | yes |
 | trim: span error at the chosen code | 0.5 LSB | 0.18 | 0.06 | 0.03 | 0.01 | yes |
-| boundary_decisions (own row): wrong coarse decisions, three-sigma preamp offset | 0 | 0 | 4 | 0 | 0 | no (ss_cold) |
+| boundary_decisions (own row): wrong coarse decisions, three-sigma preamp offset | 0 | 0 | 0 | 0 | 0 | yes |
 | boundary_dnl, monotonic, inl_stretch, agreement | | model not built | | | | no |
 | logic_bench, logic_reset, setup_slack, hold_slack, routing | | logic bench and flow not built | | | | no |
 
-The offset row of `signoff/column.toml` (the drawn column alone) gives the same 0.49 mV on the
-schematic, and stays open because the column is not drawn whole. The planted fault was caught.
+The offset row of `signoff/column.toml` (the drawn column alone, 30 samples on the extracted
+column) gives 0.67 mV sigma, every sample crossing (-1.76 to +1.06 mV), and its DRC, LVS and
+extraction pass (wiring capacitance 801 fF). Both planted faults were caught: the ramp buffer's
+Miller capacitor at a quarter of its area by buffer_phase_margin, and a via left out of the
+column's load bias line by LVS.
 
 Codes of the five columns on the judged line, which follows the trim line, so it starts from
-buses that have just swept. The trim codes were 121, 219, 200 and 37.
+buses that have just swept. The trim codes were 120, 219, 200 and 36.
 
 | Level (LSB) | 3.5 | 259.5 | 511.25 | 512.75 | 991.5 |
 |---|---|---|---|---|---|
-| tt | 3 | 259 | 511 | 512 | 991 |
-| ss_cold | 4 | 261 | 512 | 515 | 997 |
-| ss_hot | 5 | 260 | 511 | 513 | 994 |
-| ff_hot | 4 | 258 | 509 | 510 | 984 |
+| tt | 4 | 260 | 511 | 511 | 991 |
+| ss_cold | 4 | 261 | 513 | 515 | 996 |
+| ss_hot | 5 | 261 | 511 | 514 | 994 |
+| ff_hot | 3 | 258 | 509 | 511 | 985 |
 
-At tt the lag from the selected bus crossing the pixel level to the strobe that first read it
-is 1.16 to 1.36 counts in every column. At ss_hot it spreads from 1.48 to 3.07 counts, and at
-ss_cold the level at 511.25 took segment 2 at the first coarse strobe, which is where the codes
-row is still missed (`doc/design_failures.rst`). RAMP2 reads 0.90027 V at the first coarse
-strobe (count 21) and 0.90029 V at the second at tt, so the pixel steps that it takes through
-C_R have settled.
+A level just below a boundary that takes the lower segment reads that segment's end code when
+the comparator's lag passes the head start of 2 counts, because the sweep ends before it is
+seen. This is what misses the codes row at ss_hot (511.25 reads 511 where the endpoint line
+expects 513.3), and at tt the level at 512.75 also reads 511, segment 1's end code. The extracted column's first stage is slower than the schematic's, because the
+drawn wiring adds about 27 fF to each of its outputs: the comparator bench at ss_hot reads a
+first-stage lag of 1.69 counts on the extracted column against 0.94 on the schematic
+(`doc/design_failures.rst`). The column current of 3.77 uA at tt is over the 3 uA row, about
+0.85 uA of it from the latch clock and the latch's internal nodes charging their drawn wiring
+every count. Both rows are on `signoff/pending`.
 
-The plot below is from a `signoff sim` of the channel bench at tt on the same cells, with the
-same codes and figures as the CI run, drawn by `doc/plot_channel.py` from the bench's table.
+The plot below is from an earlier `signoff sim` of the channel bench at tt on the schematic
+two-stage comparator, before the latch, mux and layout changes (codes 3, 259, 511, 512, 991),
+drawn by `doc/plot_channel.py` from the bench's table. It has not been redrawn for the extracted
+column.
 
 ![Buses, pixels and X of every column over the trim line and the judged line at tt](doc/channel_tt.png)
 
@@ -158,7 +167,8 @@ ngspice 45 with d_cosim and Icarus Verilog 13, xschem, Magic and KLayout, the sk
 `PDK_ROOT`, Python 3 with pytest, and `signoff`. The channel plot script also needs matplotlib,
 which CI does not install.
 
-The `.ci/run` above took 2356 s of wall time on an 8-core machine and 199 core-minutes of CPU
-(11870 s user, 75 s system). That is over the 30 minutes and 180 core-minutes that the project
-holds CI to. The channel bench takes 29 to 36 core-minutes a corner on the two-stage comparator
-(its four corners run side by side), against 15 planned, and it is most of both figures.
+The `.ci/run` above took 3623 s of wall time on an 8-core machine and 308 core-minutes of CPU
+(18389 s user, 101 s system). That is over the 30 minutes and 180 core-minutes that the project
+holds CI to. The channel bench takes about 50 core-minutes a corner on the extracted column (its
+four corners run side by side, after the column's own configuration), and it is most of both
+figures. The attempts to cut it are in `doc/design_failures.rst`.

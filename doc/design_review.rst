@@ -210,7 +210,8 @@ and each is also in ``doc/design_failures.rst``.
        README)
    * - 23
      - The drawn wiring adds about 27 fF to each first-stage output, so the first stage's time
-       constant at ss_hot grows from 0.94 to 1.69 counts and the lag passes the head start by up
+       constant at ss_hot grows from 0.94 to 1.69 counts (comparator bench, schematic against
+       extracted) and the lag passes the head start by up
        to a count: 2.26 LSB at ss_hot on the extracted column
      - high
      - Not fixed yet. The MOS capacitors that set the time constant must give up the wiring's

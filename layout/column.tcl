@@ -20,6 +20,23 @@ set oos 10                       ;# OOS capacitor side
 set edge 3                       ;# dummy capacitor width
 set strap 25.5                   ;# supply straps, VSS left and VDD right
 
+# INPUT PAIR ROW
+# Four halves in ABBA order with their well, source bar and tail net. Returns the drains of
+# the first device and of the second.
+proc abba_pair {first second y yTail} {
+    global pair dy
+    place ${first}A pfet_01v8_lvt -6 $y {*}$pair
+    place ${second}A pfet_01v8_lvt -2 $y {*}$pair
+    place ${second}B pfet_01v8_lvt 2 $y {*}$pair
+    place ${first}B pfet_01v8_lvt 6 $y {*}$pair
+    rect nwell -7.98 [expr {$y - 3.095}] 7.98 [expr {$y + 3.095}]
+    wire m1 0.23 -7.69 [bar ${first}A] 7.69 [bar ${first}A]
+    net $yTail [list [term ${first}A s $dy] [term ${second}A d $dy] [term ${second}B s $dy] \
+        [term ${first}B d $dy] [list 0 [bar ${first}A]]]
+    return [list [list [term ${first}A d $dy] [term ${first}B s $dy]] \
+        [list [term ${second}A s $dy] [term ${second}B d $dy]]]
+}
+
 cellname rename (UNNAMED) comparator
 load comparator
 
@@ -31,27 +48,18 @@ wire m1 0.23 -25.5 [bar MS5] 3.0 [bar MS1]
 
 # PREAMP PAIR
 # ABBA row, sources outside on the A halves and inside on the B halves
+set dy -1.0
 set yQ -9.6
-place MI1A pfet_01v8_lvt -6 $yQ {*}$pair
-place MI2A pfet_01v8_lvt -2 $yQ {*}$pair
-place MI2B pfet_01v8_lvt 2 $yQ {*}$pair
-place MI1B pfet_01v8_lvt 6 $yQ {*}$pair
-rect nwell -7.98 [expr {$yQ - 3.095}] 7.98 [expr {$yQ + 3.095}]
-wire m1 0.23 -7.69 [bar MI1A] 7.69 [bar MI1A]
+set yTail -13.2
+lassign [abba_pair MI1 MI2 $yQ $yTail] outx outr
 
 set yX -6.1
 set yVref -6.9
 net $yX [list [term MS5 s] [term MS5 d] [term MS1 s] [term MI1A g] [term MI1B g]] {0}
 net $yVref [list [term MS1 d] [term MI2A g] [term MI2B g]] {-20.2 20.2}
 
-set dy -1.0
-set yTail -13.2
 set yOutX -14.0
 set yOutR -14.8
-net $yTail [list [term MI1A s $dy] [term MI2A d $dy] [term MI2B s $dy] [term MI1B d $dy] \
-    [list 0 [bar MI1A]]]
-set outx [list [term MI1A d $dy] [term MI1B s $dy]]
-set outr [list [term MI2A s $dy] [term MI2B d $dy]]
 
 # TAIL SOURCE AND OUTPUT CAPACITORS
 set yB -15.8
@@ -208,12 +216,8 @@ foreach {sign yc xrun name} [list -1 $yC1 $xIn MS3 1 $yC1 $xIn MS4 -1 $yC2 $xLat
 # SECOND STAGE PAIR
 # The row keeps room at x = -11 for an equalising switch on gain_x and gain_r.
 set yJ -70.8
-place MJ1A pfet_01v8_lvt -6 $yJ {*}$pair
-place MJ2A pfet_01v8_lvt -2 $yJ {*}$pair
-place MJ2B pfet_01v8_lvt 2 $yJ {*}$pair
-place MJ1B pfet_01v8_lvt 6 $yJ {*}$pair
-rect nwell -7.98 [expr {$yJ - 3.095}] 7.98 [expr {$yJ + 3.095}]
-wire m1 0.23 -7.69 [bar MJ1A] 7.69 [bar MJ1A]
+set yTail2 -74.2
+lassign [abba_pair MJ1 MJ2 $yJ $yTail2] gainr gainx
 set yInX -67.3
 set yInR -68.1
 net $yInX [list [term MJ1A g] [term MJ1B g]] [list -$xIn]
@@ -223,14 +227,9 @@ net $yInR [list [term MJ2A g] [term MJ2B g]] [list $xIn]
 via3 $xIn $yInR
 wire m4 0.4 $xIn $yInR $xIn [expr {$yC1 - 6.2}]
 
-set yTail2 -74.2
 set yGainX -75.0
 set yGainR -75.8
 set yPbiasP -73.4
-net $yTail2 [list [term MJ1A s $dy] [term MJ2A d $dy] [term MJ2B s $dy] [term MJ1B d $dy] \
-    [list 0 [bar MJ1A]]]
-set gainr [list [term MJ1A d $dy] [term MJ1B s $dy]]
-set gainx [list [term MJ2A s $dy] [term MJ2B d $dy]]
 
 # second stage tail and mirror diodes
 set yP2 -77.0

@@ -28,11 +28,21 @@ clean:
 unit:
 	python3 -m pytest -q tests
 
-# every configuration in signoff/, the locked limits files aside
+# every configuration in signoff/, the locked limits files aside, side by side, since the
+# channel bench of the full configuration is the longest single job; each log is printed whole
+# when both have ended, and a configuration that wrote no exit status fails
+CONFIGS := $(basename $(notdir $(filter-out %.limits.toml,$(wildcard signoff/*.toml))))
 signoff: all
-	@for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
-	  signoff run $$config || exit 1; \
-	done
+	@mkdir -p build/logs
+	@rm -f $(CONFIGS:%=build/logs/signoff-%.rc)
+	@for name in $(CONFIGS); do \
+	  (signoff run signoff/$$name.toml > build/logs/signoff-$$name.log 2>&1; \
+	   echo $$? > build/logs/signoff-$$name.rc) & \
+	done; wait
+	@status=0; for name in $(CONFIGS); do \
+	  cat build/logs/signoff-$$name.log; \
+	  test "$$(cat build/logs/signoff-$$name.rc 2>/dev/null)" = 0 || status=1; \
+	done; exit $$status
 
 test: all unit signoff
 

@@ -9,6 +9,9 @@ Oloramp coarse decisions beside the segment boundaries with a three-sigma preamp
 * in place of X-SIDE DEVICES. Each column is read at
 * the strobe that decides its boundary: the first strobe for 512, the second for 256 and 768.
 
+* the KLU solver takes about half the solve time of the default one in these transients
+.option klu
+
 .param period=100n edge=2n reset_level=1.4 lsb={0.25/256} beside=3
 .param low1={reset_level-(256-beside)*lsb} high1={reset_level-(256+beside)*lsb}
 .param low2={reset_level-(512-beside)*lsb} high2={reset_level-(512+beside)*lsb}

@@ -10,6 +10,9 @@ Oloramp channel, five columns converting one judged line after a trim line
 .include ../spice/bus_wires.sp
 .include ../spice/control_drivers.sp
 
+* the KLU solver takes about half the solve time of the default one in these transients
+.option klu
+
 .param period=100n edge=2n lsb={0.25/256}
 .param reset_level=1.4 step_edge={2*period} return_edge={3*period}
 .param level0=3.5 level1=259.5 level2=511.25 level3=512.75 level4=991.5

@@ -7,6 +7,9 @@ Oloramp column residual offset after auto-zero
 * residual offset referred to the pixel. The direction matters because latch kickback leaves
 * the comparator with some hysteresis at X.
 
+* the KLU solver takes about half the solve time of the default one in these transients
+.option klu
+
 .param period=100n edge=2n half={period/2-edge}
 .param reset_level=1.4 sweep=5m strobes=160
 
@@ -70,27 +73,65 @@ xcolumn vdd 0 ibias vref pix ramp0 ramp1 ramp2 ramp3 sel0 sel1 sel2 sel3 az azo 
 .control
 set num_threads=1
 save v(cmp) v(pix) v(x)
+
+* SWEEP
+* From the first fine strobe on, the transient stops once the output rises and runs on past the
+* read of that strobe; the rest of the sweep is not simulated, since the first crossed strobe is
+* all that is measured. A rise that the read does not confirm (a false state while a close
+* decision regenerates) sends the transient on to the next rise.
+let period = 100n
+let first = 32 * period
+let end = 19.3u
+let strobe = 0
+let crossed = -1
+stop when time > $&first
 tran 1n 19.3u 0 1n
+delete all
+stop when v(cmp) > 0.8
+resume
+let finished = 0
+while finished eq 0
+  delete all
+  let now = time[length(time) - 1]
+  if now ge end - 1n
+    let finished = 1
+  else
+    let halt = first + (floor((now - first) / period) + 1) * period - 50n
+    if halt le now
+      let halt = halt + period
+    end
+    stop when time > $&halt
+    resume
+    delete all
+    let simulated = time[length(time) - 1]
+    while strobe lt 160
+      let read = first + strobe * period + 45n
+      if read gt simulated
+        break
+      end
+      meas tran decision find v(cmp) at=$&read
+      if decision gt 0.8
+        let crossed = strobe
+        let finished = 1
+        break
+      end
+      let strobe = strobe + 1
+    end
+    if finished eq 0
+      stop when v(cmp) > 0.8
+      resume
+    end
+  end
+end
 
 * MEASURE
 * each strobe is read 45 ns after it rises, where the control block samples it, because the
 * output latch can show a nanosecond-long false state while a close decision regenerates
-meas tran pixel_reset find v(pix) at=1u
-let strobe = 0
-let crossed = -1
-while strobe lt 160
-  let read = (32 + strobe) * 100n + 45n
-  meas tran decision find v(cmp) at=$&read
-  if decision gt 0.8
-    let crossed = strobe
-    break
-  end
-  let strobe = strobe + 1
-end
 if crossed lt 0
   echo "Error: no strobe of the sweep read crossed"
 end
-let at = (32 + crossed) * 100n
+meas tran pixel_reset find v(pix) at=1u
+let at = first + crossed * period
 meas tran pixel_flip find v(pix) at=$&at
 let offset_mv = 1000 * (pixel_flip - pixel_reset)
 echo "crossing_strobe = $&crossed"

@@ -49,18 +49,19 @@ Every loop and the trim hold at the three crossings. The held integrator has the
 56.9 degrees with slow devices and low capacitors, where its integrating capacitor is smallest
 against the output pole.
 
-The start-up bench, which holds the generator and one column, settles within 7.04 us at
-ss_cold_passives_low, 5.38 us at ff_hot_low_supply and 4.66 us at ff_hot_passives_high,
-against 20 us. These runs are from ``signoff sim benches/crossings.toml comparator boundary
-startup --corner ss_cold_passives_low,ff_hot_low_supply,ff_hot_passives_high -j 2``, on the
-two-stage comparator.
+The start-up bench, which holds the generator and one column, settles within 8.90 us at
+ss_cold_passives_low, 7.12 us at ff_hot_low_supply and 6.36 us at ff_hot_passives_high,
+against 20 us. These are from ``make crossings`` (``signoff sim benches/crossings.toml
+stability startup trim comparator boundary`` at the three crossings, ``--out build/crossings``)
+on the extracted column with the latch input pair at W=4 L=1 and the smaller MOS capacitors,
+which gave the same generator figures as the table above.
 
 Column
 ------
 
-Run: ``signoff sim benches/crossings.toml comparator boundary --corner
-ss_cold_passives_low,ff_hot_low_supply,ff_hot_passives_high -j 2 --out build/crossings``, on the
-extracted column (faster latch, second stage equalised, lvt mux) as drawn by ``make layout``.
+Run: ``make crossings``, the same run as above, on the extracted column as drawn by ``make
+layout``: latch input pair W=4 L=1, MOS capacitors MCX and MCR W=0.8 L=1, second stage
+equalised, lvt mux.
 
 .. list-table::
    :header-rows: 1
@@ -72,23 +73,23 @@ extracted column (faster latch, second stage equalised, lvt mux) as drawn by ``m
      - ff_hot_passives_high
    * - preamp settling residue at X when the storage opens (uV)
      - small share of an LSB
-     - 22.6
-     - 8.7
-     - 7.7
+     - 20.0
+     - 8.0
+     - 6.9
    * - first stage lag (counts)
      -
-     - 1.31
-     - 1.26
-     - 1.37
+     - 1.05
+     - 1.00
+     - 1.06
    * - lag to the latch inputs (counts)
      -
-     - 2.37
-     - 2.43
-     - 2.61
+     - 1.81
+     - 1.96
+     - 1.79
    * - strobes from bus crossing to decision (counts)
      -
-     - 3
-     - 3
+     - 2
+     - 2
      - 2
    * - wrong coarse decisions, three-sigma preamp offset
      - 0
@@ -97,7 +98,7 @@ extracted column (faster latch, second stage equalised, lvt mux) as drawn by ``m
      - 0
 
 The coarse decisions beside the boundaries hold at the three crossings, as at the four sign-off
-corners. The extracted column's first stage is slower than the schematic's (1.26 to 1.37 counts
-here, against 0.71 to 0.72 on the earlier schematic), because of the wiring on its outputs, and
-the decision comes three strobes after the bus crossing at two crossings. This is the lag that
-misses the codes row at ss_hot, listed in ``signoff/pending``.
+corners. The first stage's lag is 1.00 to 1.06 counts and the lag to the latch inputs 1.79 to
+1.96 counts, against 1.26 to 1.37 and 2.37 to 2.61 on the first drawing, whose larger MOS
+capacitors and latch input pair held the codes row back at ss_hot; every decision now comes two
+strobes after its bus crossing.

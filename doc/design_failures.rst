@@ -467,3 +467,69 @@ extracted column draws 3.77 uA at tt, against 2.79 uA on the schematic, so the r
 is missed on the drawn column. The budget gave the latch and its clock 0.5
 uA, without wiring. The faster latch had already raised the schematic's current at tt from 2.67
 to 2.79 uA.
+
+Codes at ss_hot repaired on the extracted column
+------------------------------------------------
+
+*Run: the comparator bench at ss_hot and ss_cold on scratch copies of the extracted netlist with
+devices resized; then, on the redrawn column, ``signoff sim signoff/oloramp.toml channel
+comparator noise offset`` at the four corners.*
+
+The MOS capacitors MCX and MCR are now W=0.8 L=1, about 7 fF each in inversion against 34 fF
+before, so that with its drawn wiring each first-stage output carries about what the schematic
+did. Alone that took the first-stage lag at ss_hot only from 1.69 to 1.47 counts in a scratch
+copy, because the larger load on each output is the second stage's input reached through C1.
+The latch input pair at half its area (next note) loads the second stage's outputs less through
+C4 and C5. On the redrawn column the comparator bench reads a first-stage lag of 1.38 counts and
+a lag to the latch inputs of 2.34 counts at ss_hot (1.69 and 2.87 before), and the channel reads
+1.73, 1.32, 1.74 and 1.86 LSB at tt, ss_cold, ss_hot and ff_hot (codes at ss_hot 5, 261, 511,
+513, 993), so the codes row is met at every corner. The noise estimate at 85 C rose to 388, 366,
+366 and 426 uV (367, 348, 348 and 401 before), inside its 450 uV row. Shrinking the second
+stage's input pair as well would have cut the lag further, but took the noise to 450 uV at
+ff_hot in a scratch copy.
+
+Latch sized down for the column current
+---------------------------------------
+
+*Run: a scratch deck of one extracted column with held inputs and a strobe every count (mean
+supply current over 20 counts, with and without strobes); ``signoff sim`` of the offset bench at
+tt (30 samples) and of the comparator bench at the four corners, on the extracted column.*
+
+The scratch deck splits the extracted column's 4.36 uA at tt into 1.89 uA of bias, the same with
+no strobe, and 2.47 uA that the strobe costs, against 1.36 uA on the schematic. Taking the wiring
+capacitance off one group of nets at a time moved the total by 0.44 uA (clk_b), 0.39 uA (the
+regenerating nodes s_x and s_r), 0.33 uA (p_x, p_r and the latch tail node) and 0.31 uA (the
+output buffers and the output latch). On the schematic, the latch input pair's gate charge,
+refilled at every strobe, was the largest single part: W=2 L=0.5 in place of W=8 L=1 took the
+schematic from 3.25 to 2.77 uA in the same deck. Drawn that way, with the cross-coupled pairs
+halved in width, the extracted column read 3.67 uA in the deck, but the offset bench read 1.92 mV
+sigma (30 samples, -3.01 to +4.31 mV) against the 1.0 mV row: the latch's own offset reaches the
+pixel divided only by the gain of the two stages (about 5.9 from the pixel, tt at 85 C), and at
+a quarter of the area
+it dominates. The column now keeps the cross-coupled pairs as they were and takes the latch input
+pair at W=4 L=1, half its area: 0.78 mV sigma (30 samples, every one crossing, -1.76 to +1.56
+mV), and 4.06 uA in the deck, 0.30 uA less than before. The channel bench reads 3.57 uA at tt
+(3.77 before), 2.91 at ss_cold, 3.08 at ss_hot and 4.48 at ff_hot, not enough for the 3 uA row
+at tt. The rest of the clocked current is in the latch's wiring, which a narrower latch would
+shorten, and in the bias branches of each column. This is the second attempt on the
+column_current row.
+
+Channel bench time, fourth attempt
+----------------------------------
+
+*Run: scratch copies of the channel bench at tt, the first 8.4 us of the trim line on the
+extracted column, one core each; then ``signoff sim signoff/oloramp.toml channel`` at the four
+corners side by side on a loaded machine.*
+
+In the 8.4 us window, the KLU solver took the analysis from 354 to 267 s with the same 24,000
+iterations (the solve from 123 to 67 s); device evaluation is the rest. A relative tolerance of
+2e-3 took 7% off and was not taken; trtol has no effect, since xtrtol sets it where XSPICE
+devices are present; bridges with 1 ns edges took more rejected steps and longer; and a clock
+with smooth edges and no breakpoints (a hyperbolic tangent of a sine, through the same 200 Ohm)
+had not finished in twice the time. The channel now takes 1770 to 1885 s of analysis a corner
+with KLU, about 31 minutes, against about 50 before. ngspice 45 runs no .noise with KLU ("Noise
+simulation is not (yet) supported"), so the option sits in the transient decks that profit from
+it (channel, offset, boundary), not in the configuration. The offset bench now ends its
+transient at the first strobe that reads crossed, which gave the same offsets on three samples
+in about 40% less time. The two configurations now run side by side in ``make signoff``, so that
+the column's own offset samples share the cores with the channel's four corners.

@@ -189,7 +189,7 @@ and each is also in ``doc/design_failures.rst``.
        wrong; the unequalised second stage carried the coarse overdrive into the fine sweep
      - high
      - Latch input pair W=8 L=1 and tail W=1 L=0.5 (same gate area), second stage equalised with
-       the first (MS8)
+       the first (MS8); the pair is now W=4 L=1 (row 24)
      - ``boundary`` (row ``boundary_decisions``) and ``channel`` (row ``codes``) at every corner,
        on the extracted column
    * - 21
@@ -214,12 +214,16 @@ and each is also in ``doc/design_failures.rst``.
        extracted) and the lag passes the head start by up
        to a count: 2.26 LSB at ss_hot on the extracted column
      - high
-     - Not fixed yet. The MOS capacitors that set the time constant must give up the wiring's
-       share
-     - ``channel`` (row ``codes``) at ss_hot, pending; ``comparator`` bench's stage lags
+     - MOS capacitors MCX and MCR at W=0.8 L=1, giving up the wiring's share, and the latch
+       input pair at half its area, which loads the second stage less: first-stage lag 1.38
+       counts and lag to the latch 2.34 at ss_hot; codes 1.74 LSB at ss_hot
+     - ``channel`` (row ``codes``) at every corner on the extracted column; ``comparator``
+       bench's stage lags (not in CI)
    * - 24
      - About 50 fF of drawn wiring on the latch clock and the regenerating nodes, charged every
        count, adds about 0.85 uA to the column
      - medium
-     - Not fixed yet
-     - ``channel`` (row ``column_current``), pending
+     - Partly: the latch input pair at half its area (W=4 L=1) takes 0.2 uA off, 3.57 uA at tt; a
+       quarter of the area broke the offset row. Not fixed
+     - ``channel`` (row ``column_current``), pending; ``offset`` for the latch's share of the
+       offset

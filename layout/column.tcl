@@ -15,7 +15,7 @@ set preload {w 0.42 l 5}         ;# XMLX, XMLR
 set stageload {w 0.42 l 6.25}    ;# XMKX, XMKR
 set replica {w 0.42 l 18}        ;# XMR
 set sink {w 0.5 l 8}             ;# XMB1
-set mos_cap {w 2 l 2}            ;# XMCX, XMCR
+set mos_cap {w 0.8 l 1}          ;# XMCX, XMCR
 set oos 10                       ;# OOS capacitor side
 set edge 3                       ;# dummy capacitor width
 set strap 25.5                   ;# supply straps, VSS left and VDD right
@@ -69,7 +69,7 @@ set tail {}
 foreach k {1 3 5 7} { lappend tail [term MB3 $k] }
 foreach k {0 2 4 6 8} { tiedown MB3 $k }
 net $yTail $tail
-set yMc -16.3
+set yMc -16.9
 place MCX pfet_01v8 -21.5 $yMc {*}$mos_cap botc 0 viagb 100
 place MCR pfet_01v8 21.5 $yMc {*}$mos_cap botc 0 viagb 100
 foreach name {MCX MCR} { tiedown $name s; tiedown $name d }
@@ -324,14 +324,14 @@ set yBarP -106.7
 set yBarN -116.7
 proc prow {w} { global yBarP; expr {$yBarP + $w / 2.0 + 0.83} }
 proc nrow {w} { global yBarN; expr {$yBarN + $w / 2.0 + 0.785} }
-set latchpair {w 4 l 1 nf 2 botc 0 viagb 100}    ;# XMA1, XMA2 as two fingers
+set latchpair {w 2 l 1 nf 2 botc 0 viagb 100}    ;# XMA1, XMA2 as two fingers
 place MT pfet_01v8 0 [prow 1] w 1 l 0.5 viagb 100
-place MA1 pfet_01v8 -3.6 [prow 4] {*}$latchpair
-place MA2 pfet_01v8 3.6 [prow 4] {*}$latchpair
+place MA1 pfet_01v8 -3.6 [prow 2] {*}$latchpair
+place MA2 pfet_01v8 3.6 [prow 2] {*}$latchpair
 foreach name {MA1 MA2} {
     gatebar $name
     lassign [dict get $devices $name] x y
-    rect m1 [expr {$x - 1.125}] [expr {$y + 2.025}] [expr {$x + 1.125}] [expr {$y + 2.52}]
+    rect m1 [expr {$x - 1.125}] [expr {$y + 1.025}] [expr {$x + 1.125}] [expr {$y + 1.52}]
 }
 place MC1 pfet_01v8 -7.6 [prow 2] w 2 l 0.5 viagb 100
 place MC2 pfet_01v8 7.6 [prow 2] w 2 l 0.5 viagb 100

@@ -98,7 +98,7 @@ The line timing is in `doc/line_timing.rst`, the plan's review and the findings 
 | Bench | What it runs | Figures |
 |---|---|---|
 | channel | generator, five columns on 20 pF buses, pixel models (5 kOhm, 1 pF), control block in d_cosim behind transistor drivers, 10 MHz clock; one trim line at code 128, whose span sets the code from the DAC's law (base of 512 plus the code), then one judged line | max_error_lsb, column_current_ua, ramp_current_ua, each code, each bus at counts 21, 27 and 32, each column's lag from bus crossing to decision, trim_code, trimmed_span_error_lsb |
-| offset | one column through the line timing, buses held, pixel rising 10 mV over 160 strobes; each strobe read 45 ns after it rises, where the control block samples it | residual_offset_mv, one mismatch sample a run |
+| offset | one column through the line timing, buses held, pixel rising 10 mV over 160 strobes; each strobe read 45 ns after it rises, where the control block samples it; the transient ends at the first strobe read crossed | residual_offset_mv, one mismatch sample a run |
 | noise | .noise of the generator and one column in the conversion and auto-zero states, referred to the pixel, each part also device by device; three more columns measure by transient the share of the sample on X that survives the output storage; an estimate, since ngspice has no periodic noise analysis | input_noise_uv and its parts |
 | comparator | one column after a line that left X 0.1 V past VREF, then a line whose bus crosses the pixel level at a known count (0.25 ns step) | recovery_residue_mv, lag_counts, preamp_gain and the lags of each stage; no row uses it, so CI does not run it, and `signoff sim` and `make crossings` do |
 | boundary | a command (`benches/boundary.py`) that finds the first stage's X-side input devices in the column's netlist, schematic or extracted, and runs `benches/boundary.sp` with them: twelve columns on held buses, the pixel 3 LSB either side of each boundary, those devices moved by plus and minus three sigma of the pair's offset, coarse steps of the line timing (0.5 ns step) | wrong_decisions |

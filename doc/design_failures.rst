@@ -510,9 +510,18 @@ it dominates. The column now keeps the cross-coupled pairs as they were and take
 pair at W=4 L=1, half its area: 0.78 mV sigma (30 samples, every one crossing, -1.76 to +1.56
 mV), and 4.06 uA in the deck, 0.30 uA less than before. The channel bench reads 3.57 uA at tt
 (3.77 before), 2.91 at ss_cold, 3.08 at ss_hot and 4.48 at ff_hot, not enough for the 3 uA row
-at tt. The rest of the clocked current is in the latch's wiring, which a narrower latch would
-shorten, and in the bias branches of each column. This is the second attempt on the
-column_current row.
+at tt. On the redrawn column, taking the wiring capacitance off every latch, clock and output
+buffer net in the deck leaves 2.94 uA, against 4.06 uA with it (clk_b alone 0.45 uA, the
+regenerating nodes 0.44 uA, p_x, p_r and the latch tail node 0.30 uA, the buffers and the output
+latch 0.32 uA), so the drawn latch's wiring is now the largest part left. The clock track spans
+the whole 29 um of the latch only to stay symmetric about the clock inverter at one end; a latch
+drawn narrower, with its clock inverter on the centre line, is the next step, and the bias
+branches of each column (0.27 uA) the one after. Trimming the clock track's mirror half took
+0.09 uA off in the deck but left p_x 0.42 fF more clock coupling than p_r, and was not taken. A
+change that shares the bias across a bank of columns and narrows the latch is written up in
+``doc/column_current.rst`` and was reviewed (``doc/design_review.rst``, rows 25 to 34): the shared
+lines recover from the columns' kicks too slowly unless their driver costs the whole saving, so
+it is not built. This is the second attempt on the column_current row.
 
 Channel bench time, fourth attempt
 ----------------------------------
@@ -523,11 +532,13 @@ corners side by side on a loaded machine.*
 
 In the 8.4 us window, the KLU solver took the analysis from 354 to 267 s with the same 24,000
 iterations (the solve from 123 to 67 s); device evaluation is the rest. A relative tolerance of
-2e-3 took 7% off and was not taken; trtol has no effect, since xtrtol sets it where XSPICE
+2e-3 took 7% off and was not taken; a step limit of 100 ns in place of 50 ns gave the same
+time points, since the clock's edges break every 50 ns; trtol has no effect, since xtrtol sets it where XSPICE
 devices are present; bridges with 1 ns edges took more rejected steps and longer; and a clock
 with smooth edges and no breakpoints (a hyperbolic tangent of a sine, through the same 200 Ohm)
 had not finished in twice the time. The channel now takes 1770 to 1885 s of analysis a corner
-with KLU, about 31 minutes, against about 50 before. ngspice 45 runs no .noise with KLU ("Noise
+with KLU on the loaded machine, and 1676 to 1813 s in the CI run in the README, against about
+50 minutes before. ngspice 45 runs no .noise with KLU ("Noise
 simulation is not (yet) supported"), so the option sits in the transient decks that profit from
 it (channel, offset, boundary), not in the configuration. The offset bench now ends its
 transient at the first strobe that reads crossed, which gave the same offsets on three samples

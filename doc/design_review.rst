@@ -227,3 +227,102 @@ and each is also in ``doc/design_failures.rst``.
        quarter of the area broke the offset row. Not fixed
      - ``channel`` (row ``column_current``), pending; ``offset`` for the latch's share of the
        offset
+
+Review of the column-current change (not built)
+-----------------------------------------------
+
+``doc/column_current.rst`` proposes a bias shared by a bank of 64 columns and a narrower latch
+with a NAND output latch, to bring the column under its 3 uA row. One reviewer with no part in it
+read the specification, the plan and the proposal only, and ran short one-thread ngspice checks of
+kit devices at tt (a diode's gm, gate and drain-gate capacitance, gate charge against drain swing,
+instance multiplicity, a NAND pair's operating point). The reviewer did not see the column's
+netlists and took the device sizes, the latch's topology and the rails' resistance as
+assumptions; no column, bank or corner other than tt was simulated. Nothing of the change is
+built: finding 1 takes away the shared bias's saving, so only the narrower latch stays as a next
+step for the column_current row, which remains on ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix required before building
+     - Covered by
+   * - 25
+     - A pbias line shared by 64 columns carries 64 times the gate capacitance on the same
+       reference branch: about 14 pF and 8.5 us (85 counts) against 222 fF and 133 ns now, so the
+       kicks at the mux switches and the strobes' start decay across the fine window and into the
+       next line's auto-zero; recovering as fast as now needs about 0.27 uA a column, the whole
+       saving
+     - high
+     - Measure the code's sensitivity to pbias and nload at a boundary level and the lines' shift
+       with strobes on and off, set a numeric limit, then show the slow line meets it or budget a
+       line driver and recompute the saving
+     - not built
+   * - 26
+     - The tails' drain-gate capacitance is 130 times larger in triode than in saturation; a bright
+       bank kicks pbias by about 0.65 mV (0.8% tail current, 0.15 LSB at a boundary, set by the
+       other columns' content) and a tail driven into triode by about 27 mV a strobe; linear
+       capacitors switched as the five columns are would miss this and need ideal drivers
+     - high
+     - Model the other 59 columns as real columns, judge boundary levels with the bank all black
+       and all white (difference at most 0.1 LSB), or carry the term into the model
+     - not built
+   * - 27
+     - In ngspice 45 here, an ``m`` on a subcircuit instance replaces the ``m`` of the kit devices
+       inside that subcircuit in every instance of it: a column instance with m=59 would shrink
+       the five judged columns too
+     - high
+     - Expand the kit devices into unit devices and check the five columns' currents with and
+       without the bank instance
+     - not built
+   * - 28
+     - The tails' gate-source voltage is taken against the bias cell's VDD: the bank's 192 uA over
+       about 125 Ohm of rail gives 12 mV and 15% less tail current at the far column (0.15 count
+       of lag); the reference device's own mismatch shifts a whole bank by 3.6% sigma
+     - medium
+     - Rail and line resistance in the bench with a judged column at the far end; decoupling to
+       the tails' own rail; a larger reference device
+     - not built
+   * - 29
+     - At 0.135 uA the 14 pF line slews at 9.5 mV/us and settles in about 160 us against about
+       2.5 us now
+     - medium
+     - Start-up against its row with the bank's load, or a start-up assist
+     - not built
+   * - 30
+     - Noise on the shared lines is common to the bank; .noise without mismatch shows no gain from
+       pbias to the differential output, and kicks and supply steps are outside .noise
+     - low
+     - One mismatch sample in the noise bench and a transient supply step on the shared lines
+     - not built
+   * - 31
+     - The wiring parts of the strobe current (0.45, 0.44, 0.30 and 0.32 uA) add up to 1.51 uA
+       against 1.12 uA for all of it at once, because couplings between the groups count in each;
+       the estimate's margin is 0.1 to 0.2 uA
+     - medium
+     - Reconcile the breakdown; print the bias cell's share, the bank size and the IBIAS current
+       apart
+     - ``doc/column_current.rst`` states the overlap
+   * - 32
+     - Unequal clk_b coupling in a redrawn latch sets an offset that is the same in every column
+       (about 2 LSB at the pixel for 1 fF), which a sigma row cannot see
+     - medium
+     - Compare the extracted couplings from clk_b to each paired node and print the mean offset
+       beside the sigma
+     - not built; the offset bench's samples give the mean (README)
+   * - 33
+     - A cross-coupled NAND pair at its operating point sits metastable (both outputs 0.858 V for
+       about 155 ns); fed through one inverter it holds only if the regenerating nodes reset low
+     - medium
+     - A defined not-crossed state every line (a third input from AZ); a 10 uV overdrive at
+       ss_cold and the threshold with the previous decision each way
+     - not built
+   * - 34
+     - New ports (PBIAS and NLOAD for IBIAS), a new leaf cell, and the bias cell and bank load in
+       the offset, noise and channel benches, whose time grows
+     - medium
+     - Part of the change, if built
+     - not built

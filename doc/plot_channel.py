@@ -14,8 +14,8 @@ from benches import measure  # noqa: E402
 
 
 def main():
-    if len(sys.argv) != 3:
-        raise SystemExit("usage: plot_channel.py CHANNEL_DAT OUTPUT_PNG")
+    if len(sys.argv) != 4:
+        raise SystemExit("usage: plot_channel.py CHANNEL_DAT OUTPUT_PNG TITLE")
     table = measure.read_table(sys.argv[1])
     times = [time * 1e6 for time in table["time"]]
     figure, (buses, pixels, summing) = plt.subplots(3, 1, sharex=True, figsize=(7, 6.5), dpi=90)
@@ -39,7 +39,7 @@ def main():
     summing.legend(loc="lower left", fontsize=7, ncol=5)
     summing.grid(alpha=0.3)
 
-    figure.suptitle("Channel at tt, schematic: trim line, then the judged line", fontsize=10)
+    figure.suptitle(sys.argv[3], fontsize=10)
     figure.tight_layout()
     figure.savefig(sys.argv[2])
 

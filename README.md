@@ -31,36 +31,38 @@ specification's 264 (see `doc/line_timing.rst`).
 
 ## Results
 
-Every figure below comes from one run, the `.ci/run` of commit ed814ea on a clean clone with an
+Every figure below comes from one run, the `.ci/run` of commit 2065801 on a clean clone with an
 empty HOME (2026-12-21). It runs `signoff run` on `signoff/column.toml` and on
 `signoff/oloramp.toml`, the latter at the four corners of the specification (tt 1.80 V 27 C,
 ss_cold 1.62 V -20 C, ss_hot 1.62 V 85 C, ff_hot 1.98 V 85 C). `signoff/column.toml` ended
 `SIGNOFF PASS` and `signoff/oloramp.toml` ended `SIGNOFF OPEN`, with every failure on
 `signoff/pending`. Every column in every bench is the extracted column (Magic, wiring
 capacitance only), and the ramp generator is its transistor schematic (xschem leaf cells
-netlisted by the build, with estimated bus wire loads). The real-number model does not exist yet.
+netlisted by the build, with estimated bus wire loads); signoff's table calls such rows "met on
+the schematic" because the generator is. The real-number model does not exist yet.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot | Met |
 |---|---|---|---|---|---|---|
-| codes_typical, codes: largest code error after endpoint correction | 2 LSB | 1.73 | 0.81 | 2.26 | 1.84 | all but ss_hot |
-| column_current: one column, mean over a line | 3 uA (tt) | 3.77 | | | | no |
-| column_current_stretch | 1.5 uA (tt) | 3.77 | | | | stretch, no |
+| codes_typical, codes: largest code error after endpoint correction | 2 LSB | 1.73 | 1.32 | 1.74 | 1.86 | yes |
+| column_current: one column, mean over a line | 3 uA (tt) | 3.57 | (2.91) | (3.08) | (4.48) | no |
+| column_current_stretch | 1.5 uA (tt) | 3.57 | | | | stretch, no |
 | ramp_current: shared generator, mean over a line | 1000 uA (tt) | 786 | | | | yes |
-| offset: residual sigma at the pixel, 30 samples, every sample crossed (-1.76 to +1.06 mV) | 1.0 mV | 0.67 | | | | yes |
-| noise: input-referred estimate at 85 C | 450 uV | 367.4 | 348.4 | 348.4 | 401.1 | yes |
+| offset: residual sigma at the pixel, 30 samples, every sample crossed (-1.76 to +1.56 mV, mean -0.15) | 1.0 mV | 0.77 | | | | yes |
+| noise: input-referred estimate at 85 C | 450 uV | 388.3 | 366.0 | 366.0 | 426.2 | yes |
 | buffer_phase_margin | 55 deg | 75.9 | 78.1 | 81.2 | 64.8 | yes |
 | loop_phase_margin | 55 deg | 71.1 | 75.7 | 76.8 | 60.7 | yes |
-| startup: settling after the supply ramp | 20 us | 7.42 | 9.20 | 10.78 | 6.20 | yes |
+| startup: settling after the supply ramp | 20 us | 7.38 | 9.16 | 10.74 | 6.16 | yes |
 | trim: span error at the chosen code | 0.5 LSB | 0.18 | 0.06 | 0.03 | 0.01 | yes |
 | boundary_decisions (own row): wrong coarse decisions, three-sigma preamp offset | 0 | 0 | 0 | 0 | 0 | yes |
 | boundary_dnl, monotonic, inl_stretch, agreement | | model not built | | | | no |
 | logic_bench, logic_reset, setup_slack, hold_slack, routing | | logic bench and flow not built | | | | no |
 
-The offset row of `signoff/column.toml` (the drawn column alone, 30 samples on the extracted
-column) gives 0.67 mV sigma, every sample crossing (-1.76 to +1.06 mV), and its DRC, LVS and
-extraction pass (wiring capacitance 801 fF). Both planted faults were caught: the ramp buffer's
-Miller capacitor at a quarter of its area by buffer_phase_margin, and a via left out of the
-column's load bias line by LVS.
+The column current at the slow and fast corners (in brackets) is printed by the channel bench
+but judged only at tt. The offset row of `signoff/column.toml` (the drawn column alone, 30
+samples on the extracted column) gives the same 0.77 mV sigma, every sample crossing (-1.76 to
++1.56 mV), and its DRC, LVS and extraction pass (wiring capacitance 798 fF). Both planted faults
+were caught: the ramp buffer's Miller capacitor at a quarter of its area by buffer_phase_margin,
+and a via left out of the column's load bias line by LVS.
 
 Codes of the five columns on the judged line, which follows the trim line, so it starts from
 buses that have just swept. The trim codes were 120, 219, 200 and 36.
@@ -68,24 +70,26 @@ buses that have just swept. The trim codes were 120, 219, 200 and 36.
 | Level (LSB) | 3.5 | 259.5 | 511.25 | 512.75 | 991.5 |
 |---|---|---|---|---|---|
 | tt | 4 | 260 | 511 | 511 | 991 |
-| ss_cold | 4 | 261 | 513 | 515 | 996 |
-| ss_hot | 5 | 261 | 511 | 514 | 994 |
-| ff_hot | 3 | 258 | 509 | 511 | 985 |
+| ss_cold | 4 | 261 | 513 | 514 | 996 |
+| ss_hot | 5 | 261 | 511 | 513 | 993 |
+| ff_hot | 3 | 258 | 509 | 510 | 984 |
 
-A level just below a boundary that takes the lower segment reads that segment's end code when
+A level just beside a boundary that takes the lower segment reads that segment's end code when
 the comparator's lag passes the head start of 2 counts, because the sweep ends before it is
-seen. This is what misses the codes row at ss_hot (511.25 reads 511 where the endpoint line
-expects 513.3), and at tt the level at 512.75 also reads 511, segment 1's end code. The extracted column's first stage is slower than the schematic's, because the
-drawn wiring adds about 27 fF to each of its outputs: the comparator bench at ss_hot reads a
-first-stage lag of 1.69 counts on the extracted column against 0.94 on the schematic
-(`doc/design_failures.rst`). The column current of 3.77 uA at tt is over the 3 uA row, about
-0.85 uA of it from the latch clock and the latch's internal nodes charging their drawn wiring
-every count. Both rows are on `signoff/pending`.
+seen: at tt the level at 512.75 reads 511, segment 1's end code, 1.73 LSB from the endpoint
+line. The drawn column's first stage carries its wiring in place of most of its MOS capacitors
+(W=0.8 L=1), and its latch input pair is half the area it had (W=4 L=1), so the comparator bench
+at ss_hot reads a first-stage lag of 1.38 counts and a lag to the latch of 2.34 counts, against
+1.69 and 2.87 on the first drawing, which missed the codes row there (`doc/design_failures.rst`).
+The column current of 3.57 uA at tt is over the 3 uA row: 1.89 uA of bias and the rest drawn by
+the latch, its clock and its output buffers at each strobe, about half of it in their drawn
+wiring. It stays on `signoff/pending`; a change that shares the bias across a bank and narrows
+the latch is written up in `doc/column_current.rst`, and its review found that the shared lines
+would cost their saving back.
 
-The plot below is from an earlier `signoff sim` of the channel bench at tt on the schematic
-two-stage comparator, before the latch, mux and layout changes (codes 3, 259, 511, 512, 991),
-drawn by `doc/plot_channel.py` from the bench's table. It has not been redrawn for the extracted
-column.
+The plot below is from the channel bench's table at tt in the CI run above (extracted columns,
+schematic ramp generator), drawn by `python3 doc/plot_channel.py CHANNEL_DAT doc/channel_tt.png
+TITLE`, which needs matplotlib.
 
 ![Buses, pixels and X of every column over the trim line and the judged line at tt](doc/channel_tt.png)
 
@@ -167,8 +171,10 @@ ngspice 45 with d_cosim and Icarus Verilog 13, xschem, Magic and KLayout, the sk
 `PDK_ROOT`, Python 3 with pytest, and `signoff`. The channel plot script also needs matplotlib,
 which CI does not install.
 
-The `.ci/run` above took 3623 s of wall time on an 8-core machine and 308 core-minutes of CPU
-(18389 s user, 101 s system). That is over the 30 minutes and 180 core-minutes that the project
-holds CI to. The channel bench takes about 50 core-minutes a corner on the extracted column (its
-four corners run side by side, after the column's own configuration), and it is most of both
-figures. The attempts to cut it are in `doc/design_failures.rst`.
+The `.ci/run` above took 1863 s of wall time on an 8-core machine and 165 core-minutes of CPU
+(9829 s user, 74 s system). That is inside the 180 core-minutes that the project holds CI to,
+but 63 s over its 30 minutes of wall time. The channel bench takes 28 to 30 minutes a corner on
+one core (1676 to 1813 s of analysis) with the KLU solver, and its four corners run side by side,
+together with everything else, since `make signoff` runs both configurations at once; the
+slowest corner sets the wall time. On two cores the same work would take about 83 minutes.
+The attempts to cut it are in `doc/design_failures.rst`.

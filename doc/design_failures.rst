@@ -543,4 +543,7 @@ simulation is not (yet) supported"), so the option sits in the transient decks t
 it (channel, offset, boundary), not in the configuration. The offset bench now ends its
 transient at the first strobe that reads crossed, which gave the same offsets on three samples
 in about 40% less time. The two configurations now run side by side in ``make signoff``, so that
-the column's own offset samples share the cores with the channel's four corners.
+the column's own offset samples take the cores that the channel's four corners leave. The CI run
+in the README took 1863 s with both at the same priority and 1850 s with the column's at a lower
+one, 172 core-minutes: the channel's slowest corner, ss_cold, alone takes 1808 s of analysis, so
+CI stays about a minute over its 30 minutes.

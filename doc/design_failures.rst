@@ -521,7 +521,12 @@ branches of each column (0.27 uA) the one after. Trimming the clock track's mirr
 change that shares the bias across a bank of columns and narrows the latch is written up in
 ``doc/column_current.rst`` and was reviewed (``doc/design_review.rst``, rows 25 to 34): the shared
 lines recover from the columns' kicks too slowly unless their driver costs the whole saving, so
-it is not built. This is the second attempt on the column_current row.
+it is not built. Three attempts on the column_current row are recorded here: the latch input
+pair at a quarter of its area (offset broken, not taken), at half its area (kept; 3.57 uA at
+tt, the best figure), and the bias shared across a bank with a narrower latch (written up and
+reviewed, not built). With no wiring at all on the latch nets the deck's 2.94 uA would be about
+2.7 uA in the channel, so only a latch drawn with far less wiring than now, or with less
+clocked charge, could reach 3 uA at tt; the row stays printed as unmet.
 
 Channel bench time, fourth attempt
 ----------------------------------

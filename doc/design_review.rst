@@ -224,7 +224,8 @@ and each is also in ``doc/design_failures.rst``.
        count, adds about 0.85 uA to the column
      - medium
      - Partly: the latch input pair at half its area (W=4 L=1) takes 0.2 uA off, 3.57 uA at tt; a
-       quarter of the area broke the offset row. Not fixed
+       quarter of the area broke the offset row; the shared bias of rows 25 to 34 is not built.
+       Not fixed, three attempts recorded
      - ``channel`` (row ``column_current``), pending; ``offset`` for the latch's share of the
        offset
 

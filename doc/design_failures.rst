@@ -472,8 +472,8 @@ Codes at ss_hot repaired on the extracted column
 ------------------------------------------------
 
 *Run: the comparator bench at ss_hot and ss_cold on scratch copies of the extracted netlist with
-devices resized; then, on the redrawn column, ``signoff sim signoff/oloramp.toml channel
-comparator noise offset`` at the four corners.*
+devices resized; then, on the redrawn column, ``signoff sim signoff/oloramp.toml`` of the
+channel, comparator, offset and noise benches at their corners, and the CI run in the README.*
 
 The MOS capacitors MCX and MCR are now W=0.8 L=1, about 7 fF each in inversion against 34 fF
 before, so that with its drawn wiring each first-stage output carries about what the schematic

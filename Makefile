@@ -28,17 +28,15 @@ clean:
 unit:
 	python3 -m pytest -q tests
 
-# every configuration in signoff/, the locked limits files aside, side by side: the channel
-# bench of signoff/oloramp.toml is the longest single job, so the others run beside it at a
-# lower priority and take the cores that it leaves; each log is printed whole when all have
-# ended, and a configuration that wrote no exit status fails
+# every configuration in signoff/, the locked limits files aside, side by side, since the
+# channel bench of the full configuration is the longest single job; each log is printed whole
+# when all have ended, and a configuration that wrote no exit status fails
 CONFIGS := $(basename $(notdir $(filter-out %.limits.toml,$(wildcard signoff/*.toml))))
 signoff: all
 	@mkdir -p build/logs
 	@rm -f $(CONFIGS:%=build/logs/signoff-%.rc)
 	@for name in $(CONFIGS); do \
-	  priority=10; test $$name = oloramp && priority=0; \
-	  (nice -n $$priority signoff run signoff/$$name.toml > build/logs/signoff-$$name.log 2>&1; \
+	  (signoff run signoff/$$name.toml > build/logs/signoff-$$name.log 2>&1; \
 	   echo $$? > build/logs/signoff-$$name.rc) & \
 	done; wait
 	@status=0; for name in $(CONFIGS); do \

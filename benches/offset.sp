@@ -96,7 +96,8 @@ while finished eq 0
   if now ge end - 1n
     let finished = 1
   else
-    let halt = first + (floor((now - first) / period) + 1) * period - 50n
+    * just past the read of the strobe under way, or of the next one if that read has passed
+    let halt = first + floor((now - first) / period) * period + 50n
     if halt le now
       let halt = halt + period
     end

@@ -549,6 +549,32 @@ it (channel, offset, boundary), not in the configuration. The offset bench now e
 transient at the first strobe that reads crossed, which gave the same offsets on three samples
 in about 40% less time. The two configurations now run side by side in ``make signoff``, so that
 the column's own offset samples take the cores that the channel's four corners leave. The CI run
-in the README took 1863 s with both at the same priority and 1850 s with the column's at a lower
-one, 172 core-minutes: the channel's slowest corner, ss_cold, alone takes 1808 s of analysis, so
-CI stays about a minute over its 30 minutes.
+in the README took 1863 s with both at the same priority, and a second CI run, of 3124465, 1850 s
+with the column's at a lower one (172 core-minutes), so the priority was dropped again: the
+channel's slowest corner, ss_cold, alone takes 1808 to 1813 s of analysis, and CI stays about a
+minute over its 30 minutes.
+
+Offset bench stopped before its first fine strobe
+-------------------------------------------------
+
+*Run: ``signoff sim signoff/oloramp.toml offset`` at tt, 30 samples, extracted column, with the
+first form of the early stop.*
+
+The first form armed the stop on the output's rise from the start of the transient. In 7 of 30
+samples the output sat above the threshold at the first time points, so the transient stopped
+with a single point, ``time`` was a scalar, and ngspice printed an error that voids the run,
+although each of those samples then went on to the right value. The stop on the output is now
+armed only at the first fine strobe, after a stop on time there; three samples rerun with it
+gave the same offsets and no error, and so did the 30 samples of each configuration in the CI
+run in the README.
+
+First-stage MOS capacitors at L=0.8 failed DRC
+----------------------------------------------
+
+*Run: ``make layout`` and ``signoff run signoff/column.toml --only drc,lvs``.*
+
+Drawn at W=1 L=0.8, each MOS capacitor's source and drain tie-downs left a metal1 gap under the
+0.14 um spacing and a hole under the minimum enclosed area (m1.2, m1.7), because the drawing
+helpers give a solid tie only to devices of L=1 and more. The capacitors are W=0.8 L=1 instead,
+the same gate area, and moved down 0.6 um so that their guard bars stay where they were; DRC and
+LVS pass.

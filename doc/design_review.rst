@@ -216,15 +216,19 @@ and each is also in ``doc/design_failures.rst``.
      - high
      - MOS capacitors MCX and MCR at W=0.8 L=1, giving up the wiring's share, and the latch
        input pair at half its area, which loads the second stage less: first-stage lag 1.38
-       counts and lag to the latch 2.34 at ss_hot; codes 1.74 LSB at ss_hot
+       counts and lag to the latch 2.34 at ss_hot (``signoff sim`` of the comparator bench,
+       extracted column); codes 1.74 LSB at ss_hot (CI run of 2065801 in the README, extracted
+       column)
      - ``channel`` (row ``codes``) at every corner on the extracted column; ``comparator``
        bench's stage lags (not in CI)
    * - 24
      - About 50 fF of drawn wiring on the latch clock and the regenerating nodes, charged every
        count, adds about 0.85 uA to the column
      - medium
-     - Partly: the latch input pair at half its area (W=4 L=1) takes 0.2 uA off, 3.57 uA at tt; a
-       quarter of the area broke the offset row; the shared bias of rows 25 to 34 is not built.
+     - Partly: the latch input pair at half its area (W=4 L=1) takes 0.2 uA off, 3.57 uA at tt
+       (CI run of 2065801, extracted column); a quarter of the area broke the offset row (1.92 mV,
+       ``signoff sim`` of the offset bench, extracted); the shared bias of rows 25 to 34 is not
+       built.
        Not fixed, three attempts recorded
      - ``channel`` (row ``column_current``), pending; ``offset`` for the latch's share of the
        offset

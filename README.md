@@ -31,9 +31,9 @@ specification's 264 (see `doc/line_timing.rst`).
 
 ## Results
 
-Every figure below comes from one run, the `.ci/run` of commit 2065801 on a clean clone with an
-empty HOME (2026-12-21); a second run, of 3124465 (the same circuits and benches, with the
-column's configuration at a lower priority), gave the same figures. It runs `signoff run` on `signoff/column.toml` and on
+Every figure below comes from one run, the `.ci/run` of commit 3fc66d8 on a clean clone with an
+empty HOME (2026-12-21); the earlier runs of 2065801 and 3124465, with the same circuits, gave
+the same figures. It runs `signoff run` on `signoff/column.toml` and on
 `signoff/oloramp.toml`, the latter at the four corners of the specification (tt 1.80 V 27 C,
 ss_cold 1.62 V -20 C, ss_hot 1.62 V 85 C, ff_hot 1.98 V 85 C). `signoff/column.toml` ended
 `SIGNOFF PASS` and `signoff/oloramp.toml` ended `SIGNOFF OPEN`, with every failure on
@@ -88,7 +88,8 @@ wiring. It stays on `signoff/pending`; a change that shares the bias across a ba
 the latch is written up in `doc/column_current.rst`, and its review found that the shared lines
 would cost their saving back.
 
-The plot below is from the channel bench's table at tt in the CI run of 2065801 above (extracted columns,
+The plot below is from the channel bench's table at tt in the CI run of 2065801, whose figures
+are those above (extracted columns,
 schematic ramp generator), drawn by `python3 doc/plot_channel.py CHANNEL_DAT doc/channel_tt.png
 TITLE`, which needs matplotlib.
 
@@ -172,11 +173,12 @@ ngspice 45 with d_cosim and Icarus Verilog 13, xschem, Magic and KLayout, the sk
 `PDK_ROOT`, Python 3 with pytest, and `signoff`. The channel plot script also needs matplotlib,
 which CI does not install.
 
-The `.ci/run` above took 1863 s of wall time on an 8-core machine and 165 core-minutes of CPU
-(9829 s user, 74 s system). That is inside the 180 core-minutes that the project holds CI to,
-but 63 s over its 30 minutes of wall time, so the CI limit is not met. The channel bench takes
-28 to 30 minutes a corner on one core (1676 to 1813 s of analysis) with the KLU solver; its four
+The `.ci/run` above took 1843 s of wall time on an 8-core machine and 168 core-minutes of CPU
+(9975 s user, 77 s system). That is inside the 180 core-minutes that the project holds CI to,
+but 43 s over its 30 minutes of wall time, so the CI limit is not met. The channel bench takes
+28 to 30 minutes a corner on one core (1670 to 1803 s of analysis) with the KLU solver; its four
 corners start first and run side by side, and `make signoff` runs the column's configuration
 beside them. The slowest corner, ss_cold, sets the wall time. On two cores the same work would
-take about 83 minutes. The run of 3124465, with the column's configuration at a lower priority,
-took 1850 s and 172 core-minutes; the priority was dropped again, since it bought 13 s. The attempts to cut it are in `doc/design_failures.rst`.
+take about 84 minutes. The runs of 2065801 (1863 s, 165 core-minutes) and of 3124465, with the
+column's configuration at a lower priority (1850 s, 172 core-minutes), came out the same within
+a minute. The attempts to cut it are in `doc/design_failures.rst`.

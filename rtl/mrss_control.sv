@@ -32,18 +32,41 @@ module mrss_control #(
   localparam logic [3:0] RAMP2 = 4'b0100;
   localparam logic [3:0] RAMP3 = 4'b1000;
 
+  // SHARED COUNT
+  // The one counter holds the Gray code of the position in the fine window,
+  // which runs 256 to 287 over counts 0 to 31 and 0 to 255 over counts 32 to
+  // 287. Its low eight bits are then the Gray-coded fine count of every column.
+  localparam logic [8:0] LAST_POSITION = 9'd287;
+
+  function automatic logic [8:0] to_gray(input logic [8:0] value);
+    return value ^ (value >> 1);
+  endfunction
+
+  function automatic logic [8:0] from_gray(input logic [8:0] gray);
+    logic [8:0] value;
+    value[8] = gray[8];
+    for (int index = 7; index >= 0; index--) value[index] = value[index + 1] ^ gray[index];
+    return value;
+  endfunction
+
+  logic [8:0] position_gray;
+  logic [8:0] position;
   logic [8:0] count;
   logic [8:0] next_count;
+  logic [7:0] fine_gray;  // to every column
   logic       line_seen;  // a full line has started since reset
 
+  assign position = from_gray(position_gray);
+  assign count = position[8] ? 9'(position[4:0]) : position + WINDOW_START;
   assign next_count = (count == LINE_END) ? 9'd0 : count + 9'd1;
+  assign fine_gray = position_gray[7:0];
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
-      count <= LINE_END;
+      position_gray <= to_gray(9'(LINE_END - WINDOW_START));
       line_seen <= 1'b0;
     end else begin
-      count <= next_count;
+      position_gray <= to_gray((position == LAST_POSITION) ? 9'd0 : position + 9'd1);
       if (next_count == 9'd0) line_seen <= 1'b1;
     end
 
@@ -116,67 +139,137 @@ module mrss_control #(
 
   assign eq = eq_rise ^ eq_fall;
 
-  // COMPARATOR SAMPLES
-  // Each column is sampled in the middle of the count, half a count after its
-  // strobe, and used on the rising edge that ends that same count.
-  logic [COLUMNS-1:0] sample;
+  // SELECT STAGE
+  // The mux switches at the falling edge that samples each coarse decision,
+  // so that the preamp has whole counts to settle after the equalisation.
+  typedef enum logic [1:0] {AUTO_ZERO, SETTLE, COARSE, FINE} stage_t;
+
+  stage_t stage;
 
   always_ff @(negedge clk or negedge rst_n)
-    if (!rst_n) sample <= '0;
-    else sample <= cmp;
+    if (!rst_n) stage <= AUTO_ZERO;
+    else
+      case (count)
+        9'd0: stage <= AUTO_ZERO;
+        AZO_END: stage <= SETTLE;
+        FIRST_STROBE: stage <= COARSE;
+        SECOND_STROBE: stage <= FINE;
+        default: ;
+      endcase
 
-  // COLUMNS
+  // SHARED CLOCK GATES
+  // Each gated clock is high for the first half of the counts that it
+  // enables, so registers on its falling edge sample half a count after the
+  // strobe, as the mux does.
   logic window;
-  logic [7:0] window_count;
+  logic window_opening;  // last count before the window
+  logic line_end;
+  logic coarse_clock;  // counts 21 and 27
+  logic window_clock;  // counts 32 to 287
+  logic code_clock;    // first count of a line that follows a whole line
 
   assign window = count >= WINDOW_START;
-  assign window_count = 8'(count - WINDOW_START);
+  assign window_opening = next_count == WINDOW_START;
+  assign line_end = count == LINE_END;
 
+  mrss_clock_gate coarse_gate (
+    .clk,
+    .enable(next_count == FIRST_STROBE || next_count == SECOND_STROBE),
+    .gated_clock(coarse_clock)
+  );
+
+  mrss_clock_gate window_gate (
+    .clk,
+    .enable(next_count >= WINDOW_START),
+    .gated_clock(window_clock)
+  );
+
+  mrss_clock_gate code_gate (
+    .clk,
+    .enable(line_end && line_seen),
+    .gated_clock(code_clock)
+  );
+
+  // COLUMNS
   for (genvar column = 0; column < COLUMNS; column++) begin : gen_column
-    logic [1:0] segment;
-    logic [7:0] fine;
+    logic       decision;  // last coarse comparison crossed
+    logic       upper;     // first coarse comparison not crossed
+    logic       sample;    // last fine comparison crossed
     logic       found;
+    logic [7:0] crossing;  // Gray count of the first crossing
+    logic [8:0] crossing_binary;
+    logic       capture_clock;
 
-    // The mux switches at the falling edge that samples each coarse decision,
-    // so that the preamp has whole counts to settle after the equalisation.
-    always_ff @(negedge clk or negedge rst_n)
+    // Only the decision register reads the comparator at a coarse strobe.
+    // The select and the segment are both decoded from it, so a comparator
+    // that moves inside the capture window cannot give them different answers.
+    always_ff @(negedge coarse_clock or negedge rst_n)
       if (!rst_n) begin
-        segment <= 2'd0;
-        sel[column] <= RAMP0;
+        decision <= 1'b0;
+        upper <= 1'b0;
       end else begin
-        case (count)
-          9'd0: sel[column] <= RAMP0;
-          AZO_END: sel[column] <= RAMP2;
-          FIRST_STROBE: begin
-            segment[1] <= !cmp[column];
-            sel[column] <= cmp[column] ? RAMP1 : RAMP3;
-          end
-          SECOND_STROBE: begin
-            segment[0] <= !cmp[column];
-            sel[column] <= RAMP0 << {segment[1], !cmp[column]};
-          end
-          default: ;
-        endcase
+        decision <= cmp[column];
+        upper <= !decision;
       end
 
-    always_ff @(posedge clk or negedge rst_n)
+    always_comb
+      case (stage)
+        AUTO_ZERO: sel[column] = RAMP0;
+        SETTLE: sel[column] = RAMP2;
+        COARSE: sel[column] = decision ? RAMP1 : RAMP3;
+        default: sel[column] = RAMP0 << {upper, !decision};
+      endcase
+
+    always_ff @(negedge window_clock or negedge rst_n)
+      if (!rst_n) sample <= 1'b0;
+      else sample <= cmp[column];
+
+    // The crossing is loaded at the first fine strobe that saw it, while the
+    // count still holds that strobe's value. The last strobe is left out, since
+    // it reads the end code either way, so that this gate never fires at the
+    // edge that loads the code. The same gate clears found before the window.
+    mrss_clock_gate capture_gate (
+      .clk,
+      .enable((window && !line_end && sample && !found) || window_opening),
+      .gated_clock(capture_clock)
+    );
+
+    always_ff @(posedge capture_clock or negedge rst_n)
       if (!rst_n) begin
-        fine <= 8'd0;
         found <= 1'b0;
-        code[column] <= 10'd0;
+        crossing <= 8'd0;
       end else begin
-        if (count == WINDOW_START - 9'd1) found <= 1'b0;
-
-        // The count has not yet moved on, so a crossing stores the count of
-        // the strobe that saw it rather than the next one.
-        if (window && sample[column] && !found) begin
-          found <= 1'b1;
-          fine <= window_count;
-        end
-
-        if (count == LINE_END && line_seen)
-          code[column] <= {segment, found ? fine : 8'd255};
+        found <= !window_opening;
+        crossing <= fine_gray;
       end
+
+    assign crossing_binary = from_gray({1'b0, crossing});
+
+    always_ff @(posedge code_clock or negedge rst_n)
+      if (!rst_n) code[column] <= 10'd0;
+      else code[column] <= {upper, !decision, found ? crossing_binary[7:0] : 8'd255};
   end
+
+endmodule
+
+// CLOCK GATE
+// Synthesis takes the flow's integrated clock gate, which the platform maps
+// to its own cell, and simulation a latch that is open while clk is low.
+module mrss_clock_gate (
+  input  logic clk,
+  input  logic enable,
+  output logic gated_clock
+);
+
+`ifdef SYNTHESIS
+  OPENROAD_CLKGATE gate (.CK(clk), .E(enable), .GCK(gated_clock));
+`else
+  logic enable_latched;
+
+  always_latch
+    if (!clk) enable_latched <= enable;
+
+  assign gated_clock = clk & enable_latched;
+`endif
 
 endmodule

@@ -1,0 +1,3 @@
+export DESIGN_NAME = mrss_control
+export COLUMNS = 32
+export VERILOG_TOP_PARAMS = COLUMNS $(COLUMNS) HEAD_START 4

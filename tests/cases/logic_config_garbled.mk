@@ -1,0 +1,2 @@
+export DESIGN_NAME = mrss_control
+export COLUMNS = thirty-two

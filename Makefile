@@ -51,6 +51,18 @@ line: all
 	signoff sim signoff/oloramp.toml channel --corner tt --out build/line
 	@grep '^code_line1_' build/line/spec/channel/tt/post.log
 
+# the same line on the real-number model, for any levels in LSB below reset (LEVELS="3.5 259.5");
+# its parameters come from one model bench run at tt, kept in build/line-model
+LEVELS ?= 3.5 259.5 511.25 512.75 991.5
+MODEL_PARAMETERS := build/line-model/spec/model/tt/model_parameters.txt
+.PHONY: line-model
+line-model: $(MODEL_PARAMETERS)
+	python3 benches/model.py --parameters $(MODEL_PARAMETERS) $(LEVELS)
+
+$(MODEL_PARAMETERS): netlists layout rtl
+	signoff sim signoff/oloramp.toml model --corner tt --out build/line-model
+	@test -s $@
+
 # block benches at the crossings of the operating ranges, outside CI
 .PHONY: crossings
 crossings: all

@@ -1,8 +1,9 @@
 Oloramp channel, five columns converting one judged line after a trim line
 
 * One transient of two lines. Line 0 runs at trim code 128 and measures the span of RAMP0
-* over exactly 256 counts against the held step from RAMP0 to RAMP1. The code that the trim
-* DAC's law (a fixed base plus the code) gives for span = step is set at count 5 of line 1,
+* over exactly 256 counts against the held steps between the four buses, whose largest and
+* smallest set the target step midway between them. The code that the trim DAC's law (a
+* fixed base plus the code) gives for span = target is set at count 5 of line 1,
 * which converts with it and is judged. Its codes are read at the start of line 2. Only one
 * transient can run, because the co-simulated logic cannot restart.
 
@@ -202,9 +203,12 @@ let held = first + 29 * period
 meas tran vdd_level find v(vdd) at=$&held
 meas tran start0 find v(ramp0) at=$&from
 meas tran end0 find v(ramp0) at=$&to
-meas tran step0 find v(ramp1) at=$&held
+meas tran held0 find v(ramp0) at=$&held
+meas tran held1 find v(ramp1) at=$&held
+meas tran held2 find v(ramp2) at=$&held
+meas tran held3 find v(ramp3) at=$&held
 let span0 = end0 - start0
-let step0 = step0 - start0
+let step0 = (max(max(held1 - held0, held2 - held1), held3 - held2) + min(min(held1 - held0, held2 - held1), held3 - held2)) / 2
 let code1 = floor((base + code0) * step0 / span0 - base + 0.5)
 let code1 = code1 * (code1 gt 0) * (code1 lt 256) + 255 * (code1 gt 255)
 
@@ -228,8 +232,12 @@ let to = from + 256 * period
 let held = first + line + 29 * period
 meas tran start1 find v(ramp0) at=$&from
 meas tran end1 find v(ramp0) at=$&to
-meas tran step1 find v(ramp1) at=$&held
-let trimmed_span_error_lsb = abs((end1 - start1) - (step1 - start1)) / ((step1 - start1) / 256)
+meas tran held0 find v(ramp0) at=$&held
+meas tran held1 find v(ramp1) at=$&held
+meas tran held2 find v(ramp2) at=$&held
+meas tran held3 find v(ramp3) at=$&held
+let step1 = (max(max(held1 - held0, held2 - held1), held3 - held2) + min(min(held1 - held0, held2 - held1), held3 - held2)) / 2
+let trimmed_span_error_lsb = abs((end1 - start1) - step1) / (step1 / 256)
 echo "trimmed_span_error_lsb = $&trimmed_span_error_lsb"
 
 * TABLE

@@ -2,8 +2,10 @@ Oloramp ramp slope trim search
 
 * Each run holds the generator for 3 us, then runs it for 258 counts as a line does. The
 * span of RAMP0 over exactly 256 counts, from one count after RUN rises, is held against
-* the step from RAMP0 to RAMP1 just before RUN rises. A binary search finds the largest
-* code whose span is at most the step, and the nearer of that code and the next is kept.
+* the held steps between the four buses just before RUN rises. The target step is the middle of
+* the largest and smallest held step, which leaves the three boundaries equal and opposite
+* errors at most. A binary search finds the largest code whose span is at most the target,
+* and the nearer of that code and the next is kept.
 
 .include ../spice/ramp_generator.sp
 .include ../spice/bus_wires.sp
@@ -49,7 +51,7 @@ ccolumns3 ramp3 0 1p
 
 .control
 set num_threads=1
-save v(ramp0) v(ramp1)
+save v(ramp0) v(ramp1) v(ramp2) v(ramp3)
 
 * BINARY SEARCH
 * state that must outlive each run's plot is kept in shell variables
@@ -65,9 +67,11 @@ while $trial ge 1
   tran 20n 30u
   meas tran bus0_held find v(ramp0) at=2.9u
   meas tran bus1_held find v(ramp1) at=2.9u
+  meas tran bus2_held find v(ramp2) at=2.9u
+  meas tran bus3_held find v(ramp3) at=2.9u
   meas tran bus0_start find v(ramp0) at=3.1u
   meas tran bus0_end find v(ramp0) at=28.7u
-  let step = bus1_held - bus0_held
+  let step = (max(max(bus1_held - bus0_held, bus2_held - bus1_held), bus3_held - bus2_held) + min(min(bus1_held - bus0_held, bus2_held - bus1_held), bus3_held - bus2_held)) / 2
   let span = bus0_end - bus0_start
   let error = abs(span - step) / (step / 256)
   if error lt $best_error
@@ -92,9 +96,11 @@ if $try lt 256
     tran 20n 30u
     meas tran bus0_held find v(ramp0) at=2.9u
     meas tran bus1_held find v(ramp1) at=2.9u
+    meas tran bus2_held find v(ramp2) at=2.9u
+    meas tran bus3_held find v(ramp3) at=2.9u
     meas tran bus0_start find v(ramp0) at=3.1u
     meas tran bus0_end find v(ramp0) at=28.7u
-    let step = bus1_held - bus0_held
+    let step = (max(max(bus1_held - bus0_held, bus2_held - bus1_held), bus3_held - bus2_held) + min(min(bus1_held - bus0_held, bus2_held - bus1_held), bus3_held - bus2_held)) / 2
     let span = bus0_end - bus0_start
     let error = abs(span - step) / (step / 256)
     if error lt $best_error

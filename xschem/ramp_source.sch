@@ -145,18 +145,18 @@ C {devices/lab_pin.sym} 2040 470 0 0 {name=l83 sig_type=std_logic lab=lineb}
 C {devices/lab_pin.sym} 2000 440 0 0 {name=l84 sig_type=std_logic lab=lineb}
 C {devices/lab_pin.sym} 2040 440 0 0 {name=l85 sig_type=std_logic lab=VDD}
 T {32 units, unit H/16} 2050 480 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 200 660 0 0 {name=M19 W=1 L=4 nf=1 mult=40 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 200 660 0 0 {name=M19 W=2 L=16 nf=1 mult=40 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 220 630 0 0 {name=l86 sig_type=std_logic lab=base}
 C {devices/lab_pin.sym} 180 660 0 0 {name=l87 sig_type=std_logic lab=base}
 C {devices/lab_pin.sym} 220 690 0 0 {name=l88 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 220 660 0 0 {name=l89 sig_type=std_logic lab=VSS}
 T {DAC sum, about 1.56 uA} 230 700 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 460 660 0 0 {name=M20 W=1 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 460 660 0 0 {name=M20 W=2 L=16 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 480 630 0 0 {name=l90 sig_type=std_logic lab=sink}
 C {devices/lab_pin.sym} 440 660 0 0 {name=l91 sig_type=std_logic lab=base}
 C {devices/lab_pin.sym} 480 690 0 0 {name=l92 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 480 660 0 0 {name=l93 sig_type=std_logic lab=VSS}
-T {1:40 in identical units, ramp current about 0.156 uA} 490 700 0 0 0.2 0.2 {}
+T {1:40 in identical units, ramp current about 0.156 uA. The one sink unit sets the slope, so the units are long and wide for area and a lower gm/Id: about 1% of slope sigma, against 4.6% at W=1 L=4} 490 700 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 720 660 0 0 {name=M21 W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 740 630 0 0 {name=l94 sig_type=std_logic lab=SUM}
 C {devices/lab_pin.sym} 700 660 0 0 {name=l95 sig_type=std_logic lab=run_on}

@@ -578,3 +578,91 @@ Drawn at W=1 L=0.8, each MOS capacitor's source and drain tie-downs left a metal
 helpers give a solid tie only to devices of L=1 and more. The capacitors are W=0.8 L=1 instead,
 the same gate area, and moved down 0.6 um so that their guard bars stay where they were; DRC and
 LVS pass.
+
+Boundary steps over mismatch: the middle buffer counted twice
+-------------------------------------------------------------
+
+*Runs: ``signoff sim signoff/oloramp.toml model --corner tt --samples 3`` (schematic generator,
+extracted column), and a 40-seed operating point of the generator in hold at tt (scratch deck,
+kit's mismatch on, seeds 1 to 40).*
+
+The first model runs read boundary steps of 5.03, 0.67 and 3.22 LSB on three samples at tt,
+against 2.5 LSB. The span was trimmed to the held step from RAMP0 to RAMP1, so the boundary at
+256 carried only the trim's quantisation, while the boundary at 512 carried (b2 - b1) - (b1 - b0)
+of the buffers' offsets bk, the middle buffer twice. The 40 seeds gave buffer offsets of 0.86,
+0.83, 0.47 and 0.66 mV sigma (buffer 0 to 3) against the plan's 0.35 mV, and a largest step of
+5.1 mV. A delvto sensitivity run at tt puts most of it in the loads: in ramp_buffer_p the nfet
+loads (W=24 L=3, weak inversion) give 0.45 mV a device and the lvt pair 0.31 mV, in
+ramp_buffer_n the lvt loads 0.35 mV and the pair 0.19 mV.
+
+- The trim now matches the span to the middle of the largest and smallest held step, in the trim
+  bench, the channel bench's trim line and the model. The three boundaries then share the
+  errors, and the same 40 seeds give a largest step of 2.57 mV (median of the samples' largest
+  0.80 mV) against 5.1 mV. The
+  change was reviewed before it was built (``doc/design_review.rst``, rows 40 to 43).
+- Resizing the buffers for 0.35 mV was tried twice and not taken. Loads of lower gm/Id and
+  larger area (ramp_buffer_p: lvt pair W=640 L=4, nfet_01v8_lvt loads W=40 L=20; ramp_buffer_n:
+  pair W=160 L=6, loads W=100 L=10; larger Miller capacitors) gave 0.21 to 0.37 mV at tt, but
+  put the mirror pole near 1.5 MHz, below the buffers' unity-gain frequency, and the slower
+  buffers on TAP0 and TAP3 took the held integrator loop's phase margin at ff_hot from 60.7 to
+  42.4 degrees. The NMOS buffers alone resized gave 0.17 and 0.25 mV but 51.9 degrees there,
+  three times the bus settling error after a column switch, and about 0.5 mV more systematic
+  step across the PMOS-to-NMOS boundary. Both need the integrator's compensation to stop relying
+  on the buffers' bootstrapping of TAP0 and TAP3, a lower tap impedance, or another buffer
+  circuit (degenerated loads, offset trim or auto-zero).
+- The same runs found the drawn ramp_buffer_p's tail device out of saturation by 22 mV at 0.902 V
+  in at ss_cold, and its pair with 30 mV of headroom at 0.40 V in at ff_hot (loop gain 53 dB
+  there against 72 dB at tt). Neither is repaired yet.
+
+The row ``boundary_dnl`` stays on ``signoff/pending`` with these three attempts.
+
+Channel trim target lowered by the first count of the ramp
+----------------------------------------------------------
+
+*Runs: the agreement bench's one-line deck of the channel at code 122 and tt with the buses
+written out, and the model's generator run at tt (schematic generator).*
+
+The channel bench's trim line took its step as RAMP1 held minus RAMP0 one count after RUN rose,
+which is RAMP0's start of the span, not its held start. RAMP0 has risen 0.77 mV by then, so the
+target was 0.3% low and the channel picked code 120 at tt where the trim bench and the model's
+generator run picked 122; at the same code the channel's span and the generator run's agree
+within 0.03 LSB. The trim line now reads all four buses in hold one count before RUN rises, as
+the trim bench does.
+
+Channel bench time: a looser charge tolerance moves the codes
+-------------------------------------------------------------
+
+*Runs: ``signoff sim signoff/oloramp.toml channel`` at the four corners (extracted column,
+schematic generator), with and without ``.option chgtol=1e-13`` in the deck, and a 7 us scratch
+copy of the tt deck with the solver's counts printed every few counts.*
+
+In the fine window each count takes about 80 time points, four Newton iterations each, and one
+point in seven is rejected: the clock's edges, the strobe through its drivers and the five
+latches' regeneration force steps under 0.1 ns. Raising the step control's charge tolerance
+from 1e-14 to 1e-13 C took the analysis from 1248 to 1314 s a corner down to 869 to 911 s, with
+a fifth of the rejected points, and a relative tolerance of 2e-3 took another tenth. But the
+codes moved: at ss_hot the level at 991.5 read 991 against 993, at tt the codes went from 4, 260,
+510, 511, 990 to 4, 259, 511, 511, 991, and only ss_cold read the same. The option is not taken.
+That the codes move by up to 2 LSB with the step control also means that the channel's codes
+carry a numerical uncertainty of that order at the default tolerances, a large part of the codes
+row's 2 LSB. A run at a tighter tolerance would tell which side is right; it has not been made.
+
+Trim range used up over mismatch at ss_cold
+-------------------------------------------
+
+*Runs: ``signoff sim signoff/oloramp.toml model`` at the four corners with 20 samples each
+(schematic generator, extracted column), before and after the change.*
+
+At ss_cold six of the 20 samples picked trim code 255, the top of the DAC, and still had a span
+error of up to 15.8 LSB, so their boundary steps reached 17.6 LSB; at ff_hot one sample picked
+code 0. The nominal codes already sit near the ends (221 at ss_cold, 39 at ff_hot in the channel
+bench), and over the tt samples the code spread with 32 codes sigma, 4.8% of the slope. Most of
+that came from the single sink unit of the DAC's 1:40 output mirror (M20, W=1 L=4), which
+carries 0.156 uA in weak inversion, so its 1.7 mV of threshold sigma moved the ramp current by
+about 4.6%. Its units (M19 and M20) are W=2 L=16, eight times the area at a lower gm/Id. The tt
+samples then spread with 20.5 codes sigma, no ss_cold sample reached code 255 (147 to 253) and
+the worst ss_cold step fell to 2.44 LSB; at ff_hot one sample still picked code 0 (0 to 63) and
+the worst step was 3.38 LSB. Stability, start-up and the trim row were rerun at the four corners
+with the same figures as before. The rest of the slope's spread, about 3.2%, is not analysed
+yet; the string's reference amplifier and the DAC's own mirrors are the next places to look, and
+a trim range that covers the corners and three sigma of the samples is needed in any case.

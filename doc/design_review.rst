@@ -21,17 +21,17 @@ that it is not covered yet; the rows named there are in ``signoff/oloramp.toml``
      - high
      - String current about 100 uA with 2.5 kOhm segments (150 ns); every bus within 0.1 LSB of its held start by
        count 12
-     - ``channel``: two consecutive lines, both judged, each starting from buses that have just
-       swept (the trim line runs before them), and each bus printed at counts 26 and 29
-       (``bus*_line*_count26``, ``bus*_line*_count29``)
+     - ``channel``: the judged line follows the trim line, so it starts from buses that have
+       just swept, and each bus is printed at counts 21, 27 and 32 (``bus*_line1_count21``,
+       ``bus*_line1_count27``, ``bus*_line1_count32``)
    * - 2
      - A preamp slow enough for the noise budget lags 1.4 counts past a one-count head start, so code 256k+255
        is 2.4 LSB wide and the next code is missing
      - high
      - Preamp tau of 0.7 to 1.0 count, noise counted with it, and a head start of D = 2 counts set in half
        counts by the RTL parameter ``HEAD_START``; the stored code is the count of the strobe that saw the crossing
-     - ``channel``: levels at codes 3.5 and 259.5 on transistors; ``noise``. The logic bench with ideal
-       comparator cases at 0.3, 254.5, 255.5 and 512.3 LSB is not built yet (pending)
+     - ``channel``: levels at codes 3.5 and 259.5 on transistors; ``noise``; ``logic``:
+       ideal-comparator cases at 0.3, 254.5, 255.5 and 512.3 LSB (row ``logic_bench``)
    * - 3
      - A preamp saturated on RAMP2 still reads crossed two counts after the switch to RAMP1, so the column
        takes segment 0 and returns 255 (dead bands up to 9 LSB)
@@ -45,19 +45,22 @@ that it is not covered yet; the rows named there are in ``signoff/oloramp.toml``
      - high
      - Whole buffer at most 0.35 mV sigma; random part budgeted at the 90th percentile of the largest draw
        (1.6 LSB), systematic parts within 0.8 LSB
-     - ``model`` (boundary_dnl over 20 samples). Not built yet (pending)
+     - ``model``: row ``boundary_dnl`` over 20 fixed-seed samples at every corner (not met,
+       ``signoff/pending``)
    * - 5
      - A string-current error moves all three boundaries while the trim code was picked without mismatch
      - high
      - The model trims every sample from its own span and step
-     - ``model``. Not built yet (pending)
+     - ``model``: every sample is trimmed from its own held starts and span (``trim_code``
+       printed for each sample)
    * - 6
      - Ramp-path lag (buffer tracking, string RC, integrator start) acts as comparator delay and differs per
        bus
      - medium
      - The head start D covers the whole fine-path lag; the model takes each bus's lag from a block simulation
      - ``channel``: levels at 511.25 and 512.75 straddle the boundary between the PMOS-input and NMOS-input
-       buffers. Model part not built yet (pending)
+       buffers; ``model``: each bus's lag from the generator's block run of the corner
+       (``bus*_lag_counts``)
    * - 7
      - Large lvt PMOS pairs load the taps with about 2.3 pF, so the taps lag 1.2 to 2.9 counts
      - medium
@@ -67,7 +70,8 @@ that it is not covered yet; the rows named there are in ``signoff/oloramp.toml``
      - 7.5 pA of switch leakage at 85 C droops X by 1 LSB over a sweep
      - medium
      - Long-channel 1.8 V auto-zero switch on X, at most 1 pA at ff_hot; the model carries the droop
-     - ``channel`` at ff_hot (codes row, all corners). Droop in the model not built yet (pending)
+     - ``channel`` at ff_hot (codes row, all corners); ``model``: X's leakage from the column's
+       block run of the corner (``x_leakage_fa``) droops X in every sweep
    * - 9
      - One count between the input and output switch openings stores only 63% of the input switch's injection
      - medium
@@ -151,8 +155,8 @@ changed plan; its three findings are 17 to 19.
      - high
      - The front end moved earlier: auto-zero equalisation released at 4.5, AZ at 8, AZO at 12,
        RAMP2 at 12.5, fine-entry equalisation released at 28, 4 counts before the window (1.9%)
-     - ``boundary`` for the coarse decisions. The first codes of each segment over mismatch need the
-       real-number model (pending)
+     - ``boundary`` for the coarse decisions; ``model`` for the first codes of each segment over
+       mismatch (row 36)
    * - 18
      - The changed timing no longer converts in the specification's 264 counts with an 8-count
        segment pick; no arrangement with strobes 4.5 time constants after each equalisation does
@@ -331,3 +335,114 @@ step for the column_current row, which remains on ``signoff/pending``.
      - medium
      - Part of the change, if built
      - not built
+
+Findings of the review of the drawn column
+------------------------------------------
+
+One fresh reviewer read the drawn column's netlist, the line timing, the control block and the
+clean-clone CI run of the drawn column, and checked each finding against that run's channel
+table. These are findings 17 to 21 of the plan's review record; the table numbers them on from
+the rows above.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 35
+     - Both comparator stages are equalised together and rebuild the stored offset through two
+       poles, so at ss_hot the residue is about 11% at the first coarse strobe and 7.5% at the
+       second. At three sigma of the pair the coarse threshold sits up to 2.5 LSB from the fine
+       threshold of the same column, and on nominal devices at tt the level 512.75 reads 511
+     - high
+     - Not fixed in the circuit yet. The real-number model carries each sample's threshold at
+       both coarse strobes, measured by its own block run of the extracted column
+     - ``model``: ``coarse_fine_gap1_lsb`` to ``coarse_fine_gap3_lsb`` for every sample at every
+       corner, and the boundary steps that follow from them (row ``boundary_dnl``)
+   * - 36
+     - The first fine strobe comes 4 counts after EQ opens, so the first codes of every segment
+       carry up to 14% of the stored offset at ss_hot
+     - high
+     - Not fixed in the circuit yet. The model carries the thresholds of the first eight fine
+       strobes after the last EQ, from the same block run
+     - ``model``: ``first_fine_threshold_lsb`` and the transfer over a full sweep (rows
+       ``boundary_dnl``, ``monotonic``, ``inl_stretch``)
+   * - 37
+     - While AZO is closed the storage capacitors load the first stage, which settles onto its
+       offset with 2.3 to 3.0 counts; 7.5 counts before AZO leave about 8% unstored at ss
+     - medium
+     - Not fixed yet
+     - ``offset`` at tt only (row ``offset``); the runs at ss_hot and ss_cold are not made yet
+   * - 38
+     - About 26 flip-flops a column clocked every count draw about 12 uW, twice the analog
+       column, and no figure reported it
+     - high
+     - One Gray-coded count shared by the bank; in each column only the decision sample is
+       clocked every count, and the crossing count and the code load under clock gates
+       (sky130_fd_sc_hd__dlclkp) once a line
+     - ``flow``: ``logic_power_uw_per_column`` from the routed bank of 32 columns with one line of
+       the logic bench's switching activity
+   * - 39
+     - segment[1] and the ramp select were each loaded from the comparator output at the first
+       coarse strobe, so an output changing in the capture window could leave segment[1] = 0
+       with RAMP3 selected
+     - high
+     - One register per column takes the coarse decision, and the segment and the select are
+       both decoded from it
+     - ``logic``: the comparator output forced within 1 ps either side of the first coarse
+       sampling edge, segment and select checked against each other (row ``logic_bench``)
+
+Review of the slope trim change
+-------------------------------
+
+The model's first mismatch runs showed the boundary at 512 carrying the middle buffer's offset
+twice, because the span was trimmed to the held step from RAMP0 to RAMP1. Trimming it to the mean
+of the three held steps was reviewed before it was built by one reviewer with no part in it, who
+read the specification, the plan and the proposal only and ran a Monte Carlo of the budget in
+Python, no circuit simulation. The change built is the reviewer's alternative: the span is
+trimmed to the middle of the largest and smallest held step.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 40
+     - With a mean-step trim and buffers at 0.35 mV, the systematic step of 0.96 mV across the
+       PMOS-to-NMOS boundary at ff_hot leaves 0.66 LSB at 512, and 20 samples exceed 2.5 LSB
+       in 13% of draws (90th percentile 2.56 LSB)
+     - high
+     - Trim to the middle of the largest and smallest held step (2.29 LSB at the 90th percentile
+       over 20 samples with 0.35 mV buffers); the buffers still miss 0.35 mV (row 41)
+     - ``model`` (row ``boundary_dnl``) at every corner over 20 samples; ``trim`` and
+       ``channel`` use the same target
+   * - 41
+     - The buffers as drawn have 0.47 to 0.86 mV offset sigma (40-seed operating point at tt)
+       against the plan's 0.35 mV; the loads carry most of it
+     - high
+     - Not fixed: resizing the loads and pairs for 0.35 mV cut the held integrator loop's phase
+       margin at ff_hot to 42 to 52 degrees (``doc/design_failures.rst``)
+     - ``model`` (row ``boundary_dnl``, pending)
+   * - 42
+     - A bench without mismatch cannot tell one trim target from another, so a copy of the rule
+       left unchanged would go unseen
+     - medium
+     - The model bench computes the target from the four held starts in Python
+       (``model.trim_target``, unit tests with unequal steps in both orders) and prints the
+       span error against it at every sample
+     - ``tests/test_model.py``; ``model``: ``trim_span_error_lsb``
+   * - 43
+     - The DAC law was stated as 0.12% a step, which does not follow from a base of 512 units
+       plus the code (1/(512 + code) of the span a step)
+     - medium
+     - The channel bench and the model use only the proportional law, code = (512 + 128) x
+       target / span(128) - 512, rounded; the trim bench searches the code directly
+     - ``channel`` (``trim_code``, ``trimmed_span_error_lsb``) and ``trim`` at every corner

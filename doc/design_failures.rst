@@ -666,3 +666,36 @@ the worst step was 3.38 LSB. Stability, start-up and the trim row were rerun at 
 with the same figures as before. The rest of the slope's spread, about 3.2%, is not analysed
 yet; the string's reference amplifier and the DAC's own mirrors are the next places to look, and
 a trim range that covers the corners and three sigma of the samples is needed in any case.
+
+Control block power over its aim
+--------------------------------
+
+*Run: ``flow/run.sh`` on a copy of the tree (the stock flow on sky130_fd_sc_hd for a bank of 32
+columns, power at the typical Liberty corner with one line of the logic bench's activity).*
+
+With one shared Gray count and the crossing count and code loaded under clock gates once a
+line, the bank draws 92.0 uW, 2.88 uW a column, against an aim of 1 uW (the previous block clocked
+about 26 flip-flops a column every count, about 12 uW). The clock tree's buffers take 32 uW,
+the other combinational logic 17 uW, the decision sample flops 11.6 uW, the columns' clock gates
+8.4 uW and the count register 6.1 uW. The flow's clock latency balancing first put a chain of
+16x delay buffers ahead of the ungated sinks, which drew 63 of 227 uW, so it is switched off.
+The next steps are smaller tree buffers or fewer levels, column gates clocked from the window's
+gate, a leaner count decode, and a hold false path, if one can be shown, in place of the 513 hold
+buffers that the flow puts on the count bus ahead of the gated code registers. A 16-column bank
+took 6 minutes on two cores against 15, and read 3.83 uW a column, so the 32-column bank is kept
+as the nearer figure for an array.
+
+First codes of each segment nearly missing in the model
+-------------------------------------------------------
+
+*Run: ``signoff sim signoff/oloramp.toml model`` at tt on nominal devices, transfer drawn by
+``doc/plot_transfer.py``.*
+
+The model's transfer at tt has code 255 about 1.9 LSB wide and code 256 almost missing, and
+codes 511 and 767 wide in the same way. The comparator's delay (1.35 to 1.43 counts) and the
+buses' lag (0.1 to 0.5 count) add up to about the head start of 2 counts, so the strobe at the
+first count of a segment already sees the bus at its held start, and the first code of every
+segment is as wide as the head start less that lag. A head start of one count more than the
+whole lag would make the first and last codes one LSB wide. The boundary steps of the row
+boundary_dnl compare codes 8 either side of each boundary net of the code widths, so they do not
+show it; the datasheet's DNL plot does. It is not repaired yet.

@@ -9,7 +9,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 HEADER = ["row", "where", "value", "unit", "netlist"]
-NETLISTS = {"schematic", "configured", "extracted"}
+NETLISTS = {"schematic", "configured", "extracted", "layout"}
 
 # Benches whose figure is not a transistor simulation, by the script that they run
 COMMAND_SOURCES = {
@@ -92,6 +92,8 @@ def parse_where(text, corners, path, number):
         if len(rest) < 2 or not rest[1].isdigit():
             raise TableError(f"{path}: line {number}: no sample number in {text!r}")
         sample, rest = int(rest[1]), rest[2:]
+    if re.fullmatch(r"(sigma|mean|3sigma|sigma/mean) of \d+ samples", " ".join(rest)):
+        return corner, sample, " ".join(rest)
     for word in rest:
         if not re.fullmatch(r"\w+=[-+\w.]+", word):
             raise TableError(f"{path}: line {number}: {word!r} in {text!r} is not a condition")
@@ -175,13 +177,13 @@ def source(row, netlists, configuration, drawn):
     # signoff writes "schematic" when any block of the run is a schematic, so a drawn cell
     # among them is still named as extracted
     cell = row_cell(row, configuration)
-    if cell in drawn and netlists <= {"configured", "extracted"}:
+    if cell in drawn and netlists <= {"configured", "extracted", "layout"}:
         return f"extracted {cell}"
     if cell in drawn and netlists == {"schematic"}:
         return f"extracted {cell}, other blocks schematic"
     if netlists == {"schematic"} or (netlists == {"configured"} and not drawn):
         return "schematic"
-    if netlists == {"extracted"}:
+    if netlists <= {"extracted", "layout"}:
         return "extracted layout"
     raise TableError(f"row {row['name']}: cannot tell its netlist from {', '.join(sorted(netlists))}")
 

@@ -646,6 +646,9 @@ codes moved: at ss_hot the level at 991.5 read 991 against 993, at tt the codes 
 That the codes move by up to 2 LSB with the step control also means that the channel's codes
 carry a numerical uncertainty of that order at the default tolerances, a large part of the codes
 row's 2 LSB. A run at a tighter tolerance would tell which side is right; it has not been made.
+Listing the agreement and the flow right after the channel in the configuration did not start
+them earlier: in the CI run of 1372d3c signoff started every command bench about 19 minutes in,
+after the decks' runs, and those two ended the run at 2091 s.
 
 Trim range used up over mismatch at ss_cold
 -------------------------------------------
@@ -688,11 +691,13 @@ as the nearer figure for an array.
 First codes of each segment nearly missing in the model
 -------------------------------------------------------
 
-*Run: ``signoff sim signoff/oloramp.toml model`` at tt on nominal devices, transfer drawn by
-``doc/plot_transfer.py``.*
+*Runs: ``signoff sim signoff/oloramp.toml model`` at tt on nominal devices, and the CI run of
+1372d3c; transfer drawn by ``doc/plot_transfer.py``.*
 
-The model's transfer at tt has code 255 about 1.9 LSB wide and code 256 almost missing, and
-codes 511 and 767 wide in the same way. The comparator's delay (1.35 to 1.43 counts) and the
+The model's transfer at tt on nominal devices has the last code of each segment wide and the
+first of the next narrow: DNL +1.00 and -0.88 LSB at codes 255 and 256, +1.12 and -0.75 at 511
+and 512, +0.75 and -0.63 at 767 and 768 (model run of the row boundary_steps_nominal in the CI
+run of 1372d3c, drawn in the datasheet). The comparator's delay (1.35 to 1.43 counts) and the
 buses' lag (0.1 to 0.5 count) add up to about the head start of 2 counts, so the strobe at the
 first count of a segment already sees the bus at its held start, and the first code of every
 segment is as wide as the head start less that lag. A head start of one count more than the

@@ -385,7 +385,8 @@ the rows above.
        clocked every count, and the crossing count and the code load under clock gates
        (sky130_fd_sc_hd__dlclkp) once a line
      - ``flow``: ``logic_power_uw_per_column`` from the routed bank of 32 columns with one line of
-       the logic bench's switching activity
+       the logic bench's switching activity, 2.88 uW a column in the CI run of 1372d3c against an
+       aim of 1 uW (``doc/design_failures.rst``)
    * - 39
      - segment[1] and the ramp select were each loaded from the comparator output at the first
        coarse strobe, so an output changing in the capture window could leave segment[1] = 0
@@ -394,7 +395,9 @@ the rows above.
      - One register per column takes the coarse decision, and the segment and the select are
        both decoded from it
      - ``logic``: the comparator output forced within 1 ps either side of the first coarse
-       sampling edge, segment and select checked against each other (row ``logic_bench``)
+       sampling edge, segment and select checked against each other (row ``logic_bench``, no
+       failure in the CI run of 1372d3c). In zero-delay RTL the previous block passes this case
+       too, so the fix stands by construction, not by the case
 
 Review of the slope trim change
 -------------------------------

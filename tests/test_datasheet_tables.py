@@ -111,3 +111,18 @@ def test_the_same_figure_in_two_files_fails():
 def test_a_row_of_another_configuration_fails():
     with pytest.raises(datasheet_tables.TableError, match="column has no row 'codes'"):
         datasheet_tables.main([f"column={CASES / 'datasheet_corners.csv'}"])
+
+
+def test_a_statistic_of_the_samples_is_read_as_one_figure():
+    corners = {"tt", "ss_hot"}
+    assert datasheet_tables.parse_where("tt, sigma of 30 samples", corners, "x", 2) == ("tt", None, "sigma of 30 samples")
+    assert datasheet_tables.parse_where("ss_hot temp=85", corners, "x", 2) == ("ss_hot", None, "temp=85")
+    with pytest.raises(datasheet_tables.TableError):
+        datasheet_tables.parse_where("tt, sigma of many samples", corners, "x", 2)
+
+
+def test_a_drawn_cell_simulated_from_its_layout_is_extracted():
+    row = {"name": "offset", "figure": "offset.residual_offset_mv", "cell": "column"}
+    configuration = {"benches": {"offset": {"deck": "benches/offset.sp"}}, "rows": {"offset": row}}
+    assert datasheet_tables.source(row, {"layout"}, configuration, {"column"}) == "extracted column"
+    assert datasheet_tables.source(row, {"schematic"}, configuration, {"column"}) == "extracted column, other blocks schematic"

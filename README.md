@@ -31,7 +31,94 @@ specification's 264 (see `doc/line_timing.rst`). The datasheet is `doc/datasheet
 
 ## Results
 
-RESULTS_SECTION
+Every figure below comes from one run, the `.ci/run` of commit 1372d3c on a clean clone with
+an empty HOME and `../shared` beside it read-only (2026-12-21). It runs `signoff run` on
+`signoff/column.toml`, which ended `SIGNOFF PASS`, and on `signoff/oloramp.toml` at the four
+corners of the specification (tt 1.80 V 27 C, ss_cold 1.62 V -20 C, ss_hot 1.62 V 85 C, ff_hot
+1.98 V 85 C), which ended `SIGNOFF OPEN` with every failure on `signoff/pending`. Every column in
+every transistor bench is the extracted column (Magic, wiring capacitance only) and the ramp
+generator is its transistor schematic (xschem leaf cells netlisted by the build, with estimated
+bus wire loads); signoff's table calls such rows "met on the schematic" because the generator is.
+Model rows come from the real-number model with its parameters from block runs of the same
+netlists at the same corner and sample.
+
+| Row | Limit | tt | ss_cold | ss_hot | ff_hot | Met |
+|---|---|---|---|---|---|---|
+| codes_typical, codes: largest code error after endpoint correction (transistors) | 2 LSB | 1.21 | 0.80 | 1.74 | 1.37 | yes |
+| column_current: one column, mean over a line | 3 uA (tt) | 3.57 | (2.91) | (3.08) | (4.48) | no |
+| column_current_stretch | 1.5 uA (tt) | 3.57 | | | | stretch, no |
+| ramp_current: shared generator, mean over a line | 1000 uA (tt) | 786 | | | | yes |
+| offset: residual sigma at the pixel, 30 samples, every sample crossed | 1.0 mV | 0.77 | | | | yes |
+| noise: input-referred estimate at 85 C | 450 uV | 388.3 | 366.0 | 366.0 | 426.2 | yes |
+| buffer_phase_margin | 55 deg | 75.9 | 78.1 | 81.2 | 64.8 | yes |
+| loop_phase_margin | 55 deg | 71.1 | 75.7 | 76.8 | 60.7 | yes |
+| startup: settling after the supply ramp | 20 us | 7.38 | 9.16 | 10.74 | 6.16 | yes |
+| trim: span error at the chosen code | 0.5 LSB | 0.04 | 0.01 | 0.07 | 0.06 | yes |
+| boundary_decisions (own row): wrong coarse decisions, three-sigma preamp offset | 0 | 0 | 0 | 0 | 0 | yes |
+| boundary_dnl: largest boundary step after trim, worst of 20 samples (model) | 2.5 LSB | 2.73 | 2.44 | 2.63 | 3.38 | no, 3 of 80 samples over |
+| monotonic, 20 samples (model) | 1 | 1 | 1 | 1 | 1 | yes |
+| inl_stretch: endpoint INL, steps uncorrected, worst of 20 samples (model) | 1.5 LSB | 3.03 | 3.31 | 3.40 | 3.45 | stretch, no |
+| boundary_steps_nominal (own row): nominal devices (model) | 2.5 LSB | 0.38 | | | | yes |
+| agreement: model against transistors, five levels | 1 LSB (tt) | 1 | | | | yes |
+| logic_bench: failures of the self-checking bench (Icarus) | 0 | 0 | | | | yes |
+| logic_reset: unknown outputs after reset (Icarus) | 0 | 0 | | | | yes |
+| setup_slack: slow corner, 5% derate (sky130_fd_sc_hd) | 0 ns | 27.44 | | | | yes |
+| hold_slack: fast corner, 5% derate | 0 ns | 0.117 | | | | yes |
+| routing: violations after detailed routing | 0 | 0 | | | | yes |
+
+The column current at the slow and fast corners (in brackets) is printed by the channel bench
+but judged only at tt, and it is that of column 0. The offset row of `signoff/column.toml` (the
+drawn column alone, 30 samples on the extracted column) gives the same 0.77 mV sigma, and its
+DRC, LVS and extraction pass. All four planted faults were caught: the ramp buffer's Miller
+capacitor at a quarter of its area by buffer_phase_margin, a string segment drawn too narrow by
+boundary_steps_nominal, Gray crossing counts left unconverted by logic_bench, and a via left out
+of the column's load bias line by LVS.
+
+Codes of the five columns on the judged line, which follows the trim line, so it starts from
+buses that have just swept. The trim codes were 118, 215, 197 and 36.
+
+| Level (LSB) | 3.5 | 259.5 | 511.25 | 512.75 | 991.5 |
+|---|---|---|---|---|---|
+| tt | 4 | 260 | 510 | 511 | 990 |
+| ss_cold | 4 | 261 | 513 | 514 | 995 |
+| ss_hot | 5 | 261 | 511 | 513 | 993 |
+| ff_hot | 3 | 258 | 508 | 509 | 983 |
+
+The agreement bench converts the same five levels on one line from reset at the model's own trim
+code (118 at tt): 4, 260, 510, 511 and 990 on the transistors against 4, 260, 511, 512 and 991 on
+the model. The control block is new in this run (one shared Gray count, a clock-gated crossing
+count and code in each column). The old and new blocks were run side by side in Icarus over 15
+lines of random and directed comparator outputs with every output compared every 0.5 ns, with no
+difference, and a channel run at tt of the new block with the previous trim target
+(`signoff sim`, outside CI) read the codes of the previous CI run (4, 260, 511, 511 and 991,
+1.73 LSB). The codes above differ from those only through the trim, which now matches the span
+to the middle of the largest and smallest held step and reads the steps in hold
+(`doc/design_review.rst`, rows 40 to 43), and through the DAC's larger sink units
+(`doc/design_failures.rst`).
+
+The logic's power, from OpenROAD's power report on the routed bank of 32 columns with one line
+of the logic bench's switching activity, is 2.88 uW a column at 10 MHz (92 uW for the bank),
+beside 3.57 uA (6.4 uW) of analog current in the column. The aim was under 1 uW; the clock tree
+takes about a third of it (`doc/design_failures.rst`).
+
+The largest boundary step stays over its row on three samples of 80. The ramp buffers have 0.47
+to 0.86 mV of offset sigma against the plan's 0.35 mV, resizing them for it cost the held
+integrator loop its phase margin, and the slope still spreads 3.2% sigma over the samples with
+the corners near the ends of the trim range. The model also shows the first code of each
+segment almost missing at tt, because the comparator's and the buses' lag come to about the head
+start of 2 counts. A level just beside a boundary that takes the lower segment reads that
+segment's end code, as the level at 512.75 does at tt. The column current of 3.57 uA at tt is
+over the 3 uA row. Each of these is on `signoff/pending` or in `doc/design_failures.rst`.
+
+The plot below is from the channel bench's table at tt in the same CI run (extracted columns,
+schematic ramp generator), drawn by `python3 doc/plot_channel.py CHANNEL_DAT doc/channel_tt.png
+TITLE`; the model's transfer and DNL are in the datasheet. Both scripts need matplotlib.
+
+![Buses, pixels and X of every column over the trim line and the judged line at tt](doc/channel_tt.png)
+
+The line timing is in `doc/line_timing.rst`, the plan's review and the findings since in
+`doc/design_review.rst`, and the block benches at the crossings of the operating ranges in
+`doc/crossings.rst`.
 
 ## Benches
 
@@ -124,4 +211,17 @@ ngspice 45 with d_cosim and Icarus Verilog 13, xschem, Magic and KLayout, Yosys 
 OpenROAD-flow-scripts under `FLOW_HOME`, the sky130A kit under `PDK_ROOT`, Python 3 with pytest,
 and `signoff`. The plot scripts in `doc/` also need matplotlib, which CI does not install.
 
-CI_TIME_SECTION
+The `.ci/run` above took 2091 s of wall time on an 8-core machine and 225 core-minutes of CPU
+(13375 s user, 113 s system), so it is over both the 30 minutes and the 180 core-minutes that
+the project holds CI to; this is on `signoff/pending` as ci_time. On two cores the same work
+would take at least 112 minutes, close to the 120 minutes after which a CI run does not land.
+The channel bench's four corners take 21 to 22 minutes of analysis each and run side by side
+from the start. The model bench's 81 runs (about 35 s of CPU each at tt), the agreement bench
+(its block runs and an 11-minute transistor line) and the flow of a 32-column bank (about 15
+minutes on two cores) come on top. signoff started the command benches (agreement, flow,
+model) about 19 minutes into the run, after the decks' runs, although the configuration lists
+the agreement and the flow right after the channel, so those two set the wall time. An earlier run of the
+same circuits, of commit 78caee7 with two of the three planted faults of `signoff/oloramp.toml`,
+took 2016 s and 213 core-minutes and gave the same figures. A looser charge tolerance in the
+channel bench took a third off its time but moved its codes by up to 2 LSB, so it was not taken;
+the attempts are in `doc/design_failures.rst`.

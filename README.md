@@ -222,6 +222,7 @@ minutes on two cores) come on top. signoff started the command benches (agreemen
 model) about 19 minutes into the run, after the decks' runs, although the configuration lists
 the agreement and the flow right after the channel, so those two set the wall time. An earlier run of the
 same circuits, of commit 78caee7 with two of the three planted faults of `signoff/oloramp.toml`,
-took 2016 s and 213 core-minutes and gave the same figures. A looser charge tolerance in the
+took 2016 s and 213 core-minutes, and a later one, of ad8156b (these documents, the datasheet's
+table script and its tests), took 2130 s and 226 core-minutes; both gave the same figures. A looser charge tolerance in the
 channel bench took a third off its time but moved its codes by up to 2 LSB, so it was not taken;
 the attempts are in `doc/design_failures.rst`.

@@ -5,8 +5,78 @@ import pytest
 from benches import logic
 
 CASES = Path(__file__).with_name("cases")
-def text(name):
-    return (CASES / name).read_text()
+
+# DUMPS
+# Short hand-written dumps in the form Icarus writes, kept here rather than as files.
+ACTIVITY = """$timescale
+	1ps
+$end
+$scope module mrss_bench $end
+$scope module dut $end
+$var wire 1 ! clk $end
+$upscope $end
+$upscope $end
+$enddefinitions $end
+#0
+$dumpvars
+0!
+$end
+#50000
+1!
+#100000
+0!
+#28800000
+1!
+"""
+
+HEADER_ONLY = """$timescale
+	1ps
+$end
+$scope module mrss_bench $end
+$var wire 1 ! clk $end
+$upscope $end
+$enddefinitions $end
+#0
+"""
+
+HIERARCHICAL = """$timescale
+	1ps
+$end
+$scope module mrss_bench $end
+$var reg 1 ! clk $end
+$scope module dut $end
+$var wire 1 ! clk $end
+$var reg 2 " stage [1:0] $end
+$var parameter 9 # LINE_END $end
+$scope begin gen_column[3] $end
+$var reg 1 $ sample $end
+$upscope $end
+$upscope $end
+$upscope $end
+$enddefinitions $end
+$comment Show the parameter values. $end
+$dumpall
+b100011111 #
+$end
+#0
+$dumpvars
+0!
+b10 "
+0$
+$end
+#50000
+1!
+1$
+#100000
+0!
+b1 "
+"""
+
+
+def dump(folder, text):
+    path = folder / "dump.vcd"
+    path.write_text(text)
+    return path
 
 
 BENCH_LOG = """VCD info: nothing dumped
@@ -48,19 +118,19 @@ def test_garbled_or_missing_columns_fail():
         logic.flow_columns(CASES / "logic_nothing_here.mk")
 
 
-def test_activity_spans_one_line():
-    assert logic.check_vcd(CASES / "logic_activity.vcd") == 28_800_000
+def test_activity_spans_one_line(tmp_path):
+    assert logic.check_vcd(dump(tmp_path, ACTIVITY)) == 28_800_000
 
 
-def test_empty_or_missing_activity_fails():
+def test_empty_or_missing_activity_fails(tmp_path):
     with pytest.raises(logic.LogicError, match="no activity dumped"):
-        logic.check_vcd(CASES / "logic_activity_header_only.vcd")
+        logic.check_vcd(dump(tmp_path, HEADER_ONLY))
     with pytest.raises(logic.LogicError):
         logic.check_vcd(CASES / "logic_nothing_here.vcd")
 
 
 def test_scopes_fold_into_netlist_names():
-    flat = logic.flatten_scopes(text("logic_hierarchical.vcd"), ("mrss_bench", "dut"))
+    flat = logic.flatten_scopes(HIERARCHICAL, ("mrss_bench", "dut"))
     assert "$var reg 1 $ gen_column[3].sample $end" in flat
     assert "$scope begin gen_column[3] $end" not in flat
     bits = logic.read_dump(flat)
@@ -68,14 +138,14 @@ def test_scopes_fold_into_netlist_names():
 
 
 def test_dump_bits_follow_their_bus():
-    bits = logic.read_dump(logic.flatten_scopes(text("logic_hierarchical.vcd"), ("mrss_bench", "dut")))
+    bits = logic.read_dump(logic.flatten_scopes(HIERARCHICAL, ("mrss_bench", "dut")))
     assert bits["stage[1]"] == [(0, "1"), (100000, "0")]
     assert bits["stage[0]"] == [(0, "0"), (100000, "1")]
     assert bits["clk"] == [(0, "0"), (50000, "1"), (100000, "0")]
 
 
 def test_pins_take_their_net_and_polarity():
-    flat = logic.flatten_scopes(text("logic_hierarchical.vcd"), ("mrss_bench", "dut"))
+    flat = logic.flatten_scopes(HIERARCHICAL, ("mrss_bench", "dut"))
     pins = "a$_DFF_PN0_/Q gen_column[3].sample 0\n_17_/Y gen_column[3].sample 1\n"
     bits = logic.read_dump(logic.pin_dump(flat, pins))
     assert bits["a$_DFF_PN0_/Q"] == [(0, "0"), (50000, "1")]
@@ -83,7 +153,7 @@ def test_pins_take_their_net_and_polarity():
 
 
 def test_pin_of_an_unknown_net_fails():
-    flat = logic.flatten_scopes(text("logic_hierarchical.vcd"), ("mrss_bench", "dut"))
+    flat = logic.flatten_scopes(HIERARCHICAL, ("mrss_bench", "dut"))
     with pytest.raises(logic.LogicError, match="pin map line 1"):
         logic.pin_dump(flat, "a/Q gen_column[4].sample 0\n")
     with pytest.raises(logic.LogicError, match="empty"):

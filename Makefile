@@ -63,6 +63,14 @@ $(MODEL_PARAMETERS): netlists layout rtl
 	signoff sim signoff/oloramp.toml model --corner tt --out build/line-model
 	@test -s $@
 
+# residual offset at the slow corners, 30 samples each, outside CI (doc/crossings.rst); both
+# corners run even when the first misses
+.PHONY: offset-corners
+offset-corners: all
+	@status=0; for corner in ss_hot ss_cold; do \
+	  signoff sim signoff/oloramp.toml offset --corner $$corner --samples 30 --out build/offset-$$corner || status=1; \
+	done; exit $$status
+
 # block benches at the crossings of the operating ranges, outside CI
 .PHONY: crossings
 crossings: all

@@ -99,7 +99,7 @@ acontrol [clock_d reset_d cmp0_d cmp1_d cmp2_d cmp3_d cmp4_d]
 + code3_9_d code3_8_d code3_7_d code3_6_d code3_5_d code3_4_d code3_3_d code3_2_d code3_1_d code3_0_d
 + code4_9_d code4_8_d code4_7_d code4_6_d code4_5_d code4_4_d code4_3_d code4_2_d code4_1_d code4_0_d]
 + control
-apins [run_d az_d azo_d eq_d strobe_d
+apins [run_d az_d azo_d eq_d strobe_line_d
 + sel0_0_d sel0_1_d sel0_2_d sel0_3_d sel1_0_d sel1_1_d sel1_2_d sel1_3_d
 + sel2_0_d sel2_1_d sel2_2_d sel2_3_d sel3_0_d sel3_1_d sel3_2_d sel3_3_d
 + sel4_0_d sel4_1_d sel4_2_d sel4_3_d]
@@ -119,6 +119,17 @@ anumbers [az_d
 + code2_0 code2_1 code2_2 code2_3 code2_4 code2_5 code2_6 code2_7 code2_8 code2_9
 + code3_0 code3_1 code3_2 code3_3 code3_4 code3_5 code3_6 code3_7 code3_8 code3_9
 + code4_0 code4_1 code4_2 code4_3 code4_4 code4_5 code4_6 code4_7 code4_8 code4_9] to_number
+
+* TRIM LINE STROBES
+* The .control section gates off the fine strobes of line 0, because the trim search reads only
+* the ramp there. The latches' regeneration and reset at every strobe edge take most of the time
+* points and nearly all the rejected steps. The gate adds 1 ps to the strobe, and it stays open
+* in a deck that reuses this circuit without altering vstrobe_enable (the agreement bench).
+.model to_gate adc_bridge in_low=0.5 in_high=0.5 rise_delay=0.1n fall_delay=0.1n
+.model strobe_gate d_and rise_delay=1p fall_delay=1p
+vstrobe_enable strobe_enable 0 pwl(0 1 1 1)
+aenable [strobe_enable] [strobe_enable_d] to_gate
+astrobe [strobe_d strobe_enable_d] strobe_line_d strobe_gate
 
 * CONTROL DRIVERS
 xdriver_run run_b run vdd_logic 0 control_driver
@@ -182,7 +193,7 @@ save v(vdd) v(az_logic) v(pix0) v(pix1) v(pix2) v(pix3) v(pix4) v(ramp0) v(ramp1
 + v(code2_0) v(code2_1) v(code2_2) v(code2_3) v(code2_4) v(code2_5) v(code2_6) v(code2_7) v(code2_8) v(code2_9)
 + v(code3_0) v(code3_1) v(code3_2) v(code3_3) v(code3_4) v(code3_5) v(code3_6) v(code3_7) v(code3_8) v(code3_9)
 + v(code4_0) v(code4_1) v(code4_2) v(code4_3) v(code4_4) v(code4_5) v(code4_6) v(code4_7) v(code4_8) v(code4_9)
-+ i(vcolumn0) i(vramp)
++ i(vcolumn0) i(vcolumn1) i(vcolumn2) i(vcolumn3) i(vcolumn4) i(vramp)
 
 * LINE TIMING
 * count 0 of line 0 starts on the first rising clock edge after reset, at 4 periods
@@ -192,6 +203,15 @@ let first = 4 * period
 let line = 288 * period
 let base = 512
 let code0 = 128
+
+* FINE STROBES OF LINE 0
+* closed from count 30 of line 0 to count 10 of line 1, so the coarse strobes of both lines run
+* and each column selects the same buses as in a line that converts
+let closing = first + 30 * period
+let closed = closing + 2e-9
+let opening = first + line + 10 * period
+let opened = opening + 2e-9
+alter @vstrobe_enable[pwl] = [ 0 1 $&closing 1 $&closed 0 $&opening 0 $&opened 1 ]
 
 * TRIM LINE 0
 let halt = first + line + 5 * period
@@ -241,7 +261,11 @@ let trimmed_span_error_lsb = abs((end1 - start1) - step1) / (step1 / 256)
 echo "trimmed_span_error_lsb = $&trimmed_span_error_lsb"
 
 * TABLE
-let qcolumn = integ(i(vcolumn0))
+let qcolumn0 = integ(i(vcolumn0))
+let qcolumn1 = integ(i(vcolumn1))
+let qcolumn2 = integ(i(vcolumn2))
+let qcolumn3 = integ(i(vcolumn3))
+let qcolumn4 = integ(i(vcolumn4))
 let qramp = integ(i(vramp))
 linearize v(vdd) v(az_logic) v(pix0) v(pix1) v(pix2) v(pix3) v(pix4) v(ramp0) v(ramp1) v(ramp2) v(ramp3)
 + v(cmp0) v(cmp1) v(cmp2) v(cmp3) v(cmp4)
@@ -255,10 +279,10 @@ linearize v(vdd) v(az_logic) v(pix0) v(pix1) v(pix2) v(pix3) v(pix4) v(ramp0) v(
 + v(code2_0) v(code2_1) v(code2_2) v(code2_3) v(code2_4) v(code2_5) v(code2_6) v(code2_7) v(code2_8) v(code2_9)
 + v(code3_0) v(code3_1) v(code3_2) v(code3_3) v(code3_4) v(code3_5) v(code3_6) v(code3_7) v(code3_8) v(code3_9)
 + v(code4_0) v(code4_1) v(code4_2) v(code4_3) v(code4_4) v(code4_5) v(code4_6) v(code4_7) v(code4_8) v(code4_9)
-+ qcolumn qramp
++ qcolumn0 qcolumn1 qcolumn2 qcolumn3 qcolumn4 qramp
 set wr_singlescale
 set wr_vecnames
-wrdata channel.dat vdd az_logic pix0 pix1 pix2 pix3 pix4 ramp0 ramp1 ramp2 ramp3 qcolumn qramp
+wrdata channel.dat vdd az_logic pix0 pix1 pix2 pix3 pix4 ramp0 ramp1 ramp2 ramp3 qcolumn0 qcolumn1 qcolumn2 qcolumn3 qcolumn4 qramp
 + cmp0 cmp1 cmp2 cmp3 cmp4
 + x0 xcolumn0.x2.out_x xcolumn0.x2.out_r xcolumn0.x2.in_x xcolumn0.x2.in_r xcolumn0.x2.latch_x xcolumn0.x2.latch_r
 + x1 xcolumn1.x2.out_x xcolumn1.x2.out_r xcolumn1.x2.in_x xcolumn1.x2.in_r xcolumn1.x2.latch_x xcolumn1.x2.latch_r

@@ -112,7 +112,10 @@ def figures(table):
         found["lag_spread_counts"] = max(abs(lag - HEAD_START) for lag in lags.values())
 
     # CURRENTS
-    found["column_current_ua"] = measure.mean_from_charge(times, measure.column(table, "qcolumn"), start, following) * 1e6
+    currents = [measure.mean_from_charge(times, measure.column(table, f"qcolumn{index}"), start, following) * 1e6 for index in range(COLUMNS)]
+    for index, current in enumerate(currents):
+        found[f"current_column{index}_ua"] = current
+    found["column_current_ua"] = max(currents)
     found["ramp_current_ua"] = measure.mean_from_charge(times, measure.column(table, "qramp"), start, following) * 1e6
     if not all(math.isfinite(value) for value in found.values()):
         raise measure.MeasureError("a figure is not finite")

@@ -102,3 +102,43 @@ corners. The first stage's lag is 1.00 to 1.06 counts and the lag to the latch i
 1.96 counts, against 1.26 to 1.37 and 2.37 to 2.61 on the first drawing, whose larger MOS
 capacitors and latch input pair held the codes row back at ss_hot; every decision now comes two
 strobes after its bus crossing.
+
+Residual offset at the slow corners
+-----------------------------------
+
+The offset row runs at tt only in CI (30 samples). ``make offset-corners`` runs the same bench
+with 30 samples at ss_hot and at ss_cold (``signoff sim signoff/oloramp.toml offset --corner
+ss_hot --samples 30``, and the same at ss_cold), on the extracted column as drawn at 561a771,
+whose comparator is unchanged since. Both miss the row's 1.0 mV.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - tt (CI run of 1372d3c)
+     - ss_hot
+     - ss_cold
+   * - residual offset sigma at the pixel (mV)
+     - at most 1.0
+     - 0.774
+     - 1.000
+     - 1.142
+   * - range of the samples (mV)
+     -
+     -
+     - -2.82 to +1.87
+     - -5.00 to +1.75
+   * - samples that crossed within the sweep
+     - every sample
+     - 30 of 30
+     - 30 of 30
+     - 29 of 30
+
+At ss_hot the sigma is 1.0004 mV, over the limit by 0.4 uV. At ss_cold sample 23 read crossed at
+the first fine strobe, so its offset is at or beyond the start of the sweep (-5.0 mV), and the
+sigma counts it at -5.0 mV. That strobe comes 4 counts after the fine-entry equalisation, whose
+residue is the subject of the row first_code_error. Both corners carry the auto-zero's unstored
+share of the first stage's offset (the note on auto-zero settling in
+``doc/design_failures.rst``), which the 7.5 counts from the release of EQ to AZO leave at about
+7% at ss_hot.

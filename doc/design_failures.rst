@@ -386,8 +386,9 @@ both devices of a W=1 L=0.15 transmission gate are barely on, and its on-resista
 was about one count (0.03 count at tt). After the switch from RAMP3 at count 27.5, X came back
 from about 124 mV so slowly that it was still above its threshold when RAMP2 swept through, and
 the first fine strobe read crossed. Standard devices would need W=8 to reach 0.14 count. The
-mux now uses nfet_01v8_lvt W=2 L=0.15 and pfet_01v8_lvt W=2 L=0.35, about 0.025 count at
-ss_cold, and the scratch run read 0.80 LSB there.
+scratch copy with lvt devices of W=2 read 0.80 LSB there. The mux as built and drawn uses
+nfet_01v8_lvt W=1 L=0.15 and pfet_01v8_lvt W=1 L=0.35, and with it the channel bench reads 0.80
+LSB at ss_cold in the CI run of 1372d3c.
 
 Lag from bus crossing to strobe includes the strobe rounding
 ------------------------------------------------------------
@@ -704,3 +705,120 @@ segment is as wide as the head start less that lag. A head start of one count mo
 whole lag would make the first and last codes one LSB wide. The boundary steps of the row
 boundary_dnl compare codes 8 either side of each boundary net of the code widths, so they do not
 show it; the datasheet's DNL plot does. It is not repaired yet.
+
+Held step across the buffer boundary at ff_hot
+----------------------------------------------
+
+*Runs: ``signoff sim signoff/oloramp.toml buffer_offset`` and ``stability`` at the four corners,
+before and after the change (schematic, nominal devices).*
+
+At ff_hot the held step from RAMP1 to RAMP2, across the PMOS-to-NMOS buffer boundary, was 0.96
+mV larger than the step below it (channel bench, CI run of 561a771), against 0.15 mV in the
+boundary budget. The operating-point bench buffer_offset puts it at 0.92 mV and shows two
+causes. The NMOS-input buffer's second stage (pfet_01v8_lvt, L=0.5) needed 47 mV less gate drive
+than its L=3 loads at ff_hot (9 mV at ss_cold), and a first stage with a gain near 100 turned
+that into 0.51 mV. The TAP0 buffer's PMOS pair sat only 0.14 V from triode over its regular-Vt
+loads at ff_hot, which cut its first-stage gain to 8 and turned a 3.7 mV drain imbalance into
+0.44 mV. The PMOS-input buffer now has nfet_01v8_lvt loads at W=48 L=6, which leave its pair about
+0.3 V, and both second stages are lvt devices at L=1, so that their gate voltages track the
+loads over corners. The nulling resistors and Miller capacitors were tuned again for the larger
+second stages. The extra step is now 0.04, 0.06, 0.02 and 0.12 mV at tt, ss_cold, ss_hot and
+ff_hot, the buffer phase margins at least 60.5 degrees and the held integrator loop 58.6
+degrees at ff_hot (was 60.7). No bias changed. The row buffer_boundary_step keeps it at 0.15 mV.
+The buffers' random offset is still over its 0.35 mV budget (a hand estimate from the kit's
+mismatch constants puts the PMOS-input buffer at 0.69 to 0.71 mV, was 0.80 to 0.84).
+
+Coarse and fine thresholds of one column apart
+----------------------------------------------
+
+*Runs: scratch decks of two extracted columns (the netlist of the CI run of 1372d3c) on held
+buses, pixels at 511.25 and 512.75 LSB, the line timing's AZ, AZO and EQ, strobes every count
+from 21; the threshold at a strobe is X less the latch inputs' difference over the gain from X
+to them (12.9 at tt), referred to the pixel. Preamp pair at plus and minus three sigma (11.55 mV)
+where stated. Then the boundary bench, as below.*
+
+A column's coarse decision must flip at the level where its fine strobes flip. On the drawn
+column it does not, for two reasons.
+
+- The first strobe after a quiet spell decides at a different level from the strobes of a
+  sweep. Each strobe kicks charge onto the floating latch-side plates of the second output
+  storage, and a run of strobes in one direction shifts the decision level until it settles
+  after about five strobes. At tt on nominal devices the first coarse strobe decides 0.155 mV (at
+  X) below the settled fine strobes, 0.35 LSB at the pixel. With strobes at counts 21 and 45 only,
+  the two agree within 0.01 mV, so this part is the strobe history, not the equalisation.
+- EQ shorts the outputs of both stages, and each then regains the offset that its storage
+  holds through two poles. At ss_hot with the pair at plus and minus three sigma the threshold
+  sits 0.38 and 0.46 LSB from the settled one at the first coarse strobe (4.5 counts after a
+  4-count EQ), 0.12 and 0.78 LSB at the second (5 counts after a half-count EQ) and 0.71 and 1.99
+  LSB at the first fine strobe (4 counts after a half-count EQ). It falls to 0.83 LSB one count
+  later and 0.31 LSB two counts later. At tt the first fine strobe is off by 0.26 and 0.61 LSB.
+
+Tries, each in a scratch copy of the extracted netlist at ss_hot with the pair at both signs:
+
+1. Only the second stage equalised (the first-stage EQ switch removed). The first stage then
+   carries the pixel step's overdrive into the first coarse strobe, 1.28 and 4.83 LSB off. Not
+   taken.
+2. Only the first stage equalised. Within 0.1 LSB of the drawn column at every strobe, so the
+   first stage's stored offset is what EQ throws away. Not taken.
+3. Output storage capacitors at 5 by 5 um (50 fF, from 200 fF). The first coarse strobe is 0.63
+   and 0.20 LSB off and the first fine strobe 0.76 and 1.18 LSB, and by kT/C arithmetic the smaller
+   capacitors would add about 180 uV at the pixel, which would take the noise estimate at ff_hot
+   near 460 uV (not run). At 7 by 7 um the first
+   coarse strobe was about 1.2 LSB off. Not taken, and the layout's wiring to those capacitors
+   would have to be drawn again.
+
+The line timing has no counts to spare for this. Every coarse strobe and the first fine strobe
+would need at least six counts after their equalisation at ss_hot, which with the pixel step and
+the 288-count line leaves the first fine strobe about 4.5 counts too late. The rows
+coarse_fine_gap and first_code_error stay pending. The next step is in the comparator: an input
+switch that holds the first stage's gate while the mux and the pixel move, so that the first
+coarse comparison needs no equalisation, and a latch whose kickback does not depend on its
+history (for example its input pair isolated from the regenerating nodes while they switch).
+
+Auto-zero settles too slowly at the slow corners
+------------------------------------------------
+
+*Runs: the same scratch decks at ss_hot, and ``make offset-corners`` (``doc/crossings.rst``).*
+
+While AZO is closed, the first stage drives the 200 fF output storage capacitors directly. At
+ss_hot with the pair at plus three sigma its output moved from 46 mV at count 7.9 to 60 mV at
+AZO (count 12), and settles at 69.5 mV in conversion, so its auto-zero time constant is about
+3.2 to 3.6 counts and the 7.5 counts from the release of EQ leave about 7% of its offset
+unstored. The fine thresholds of the two signs sit +1.38 and -2.13 LSB from nominal, and the
+offset bench reads 1.000 mV sigma at ss_hot and 1.142 mV at ss_cold against 1.0 mV (30 samples
+each). Five time constants would need AZO at about count 21, which the line has no room for.
+
+- EQ released at 1.5 instead of 4.5, so that the stage has 10.5 counts to settle, with the pixel
+  returning to reset from 0.4 V over counts 1 to 3.5: the pixel's return reaches the stage
+  through the input switch's resistance, and the thresholds moved to +2.66 and +1.33 LSB. Not
+  taken.
+- Output storage capacitors at 5 by 5 um: the two signs then sit at -0.44 and -0.42 LSB, so the
+  stage settles fully, but the noise and the first codes suffer as above. Not taken.
+
+The row stays met at tt (0.774 mV in CI). A faster auto-zero needs a lighter load on the first
+stage while AZO is closed, and is part of the comparator change above.
+
+Channel bench time: the trim line's unread strobes
+--------------------------------------------------
+
+*Runs: ``signoff sim signoff/oloramp.toml channel`` at tt and ss_cold before and after, and scratch
+copies of the deck over a window of 12 fine counts with the solver's statistics.*
+
+The channel bench at tt took 1319 s of analysis with 208,000 Newton iterations for 43,617
+accepted and 7,362 rejected time points. The 512 fine counts of the two lines hold about 95% of
+the points, about 81 accepted, 16 rejected and 424 iterations a count. Holding the strobe off at
+the columns' driver input in the scratch window took the points from 976 to 495, the rejected
+points from 192 to 3 and the iterations from 5,085 to 1,283: the strobe driver and the five
+latches' regeneration and reset take about half the points, nearly all the rejections and
+three quarters of the iterations. The rejections are truncation-error rejections (a larger
+iteration limit left the statistics unchanged). Slower bridge edges (2 ns) made it worse, since
+the kit's inverters sharpen the edge again, and a digital clock source saved only 6%.
+
+The trim line reads only the ramp, so its 256 fine strobes were paid for and never read. The
+deck now gates the strobe line off from count 30 of the trim line to count 10 of the judged
+line, so the coarse strobes of both lines still run and every column selects the same buses. At
+tt the analysis took 848 s with 132,299 iterations, 31,231 accepted and 3,880 rejected points,
+with the same five codes and trim code, the buses within 0.002 LSB and the lags within 0.006
+count; at ss_cold the codes and trim code are unchanged too. The gate stays open where the
+agreement bench reuses the circuit. The rest is the latch events of the judged line, which no
+bench-level change found here cuts without touching the design or the tolerances.

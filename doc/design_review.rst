@@ -359,24 +359,33 @@ the rows above.
        second. At three sigma of the pair the coarse threshold sits up to 2.5 LSB from the fine
        threshold of the same column, and on nominal devices at tt the level 512.75 reads 511
      - high
-     - Not fixed in the circuit yet. The real-number model carries each sample's threshold at
-       both coarse strobes, measured by its own block run of the extracted column
-     - ``model``: ``coarse_fine_gap1_lsb`` to ``coarse_fine_gap3_lsb`` for every sample at every
-       corner, and the boundary steps that follow from them (row ``boundary_dnl``)
+     - Not fixed in the circuit yet. Measured: on nominal devices the gap is the strobe
+       history (the first strobe after a quiet spell decides 0.155 mV at X from the settled
+       fine strobes, through the latch's kickback), and with mismatch it is the first stage's
+       stored offset regained after EQ. Three tries in ``doc/design_failures.rst``. The model
+       carries each sample's threshold at both coarse strobes
+     - ``boundary``: ``coarse_fine_gap_lsb`` at every corner, pair at plus and minus three
+       sigma, pixel within 1 LSB of each boundary (row ``coarse_fine_gap``, pending); ``model``:
+       ``coarse_fine_gap1_lsb`` to ``coarse_fine_gap3_lsb`` (row ``boundary_dnl``)
    * - 36
      - The first fine strobe comes 4 counts after EQ opens, so the first codes of every segment
        carry up to 14% of the stored offset at ss_hot
      - high
      - Not fixed in the circuit yet. The model carries the thresholds of the first eight fine
        strobes after the last EQ, from the same block run
-     - ``model``: ``first_fine_threshold_lsb`` and the transfer over a full sweep (rows
-       ``boundary_dnl``, ``monotonic``, ``inl_stretch``)
+     - ``boundary``: ``first_code_error_lsb`` at every corner (row ``first_code_error``,
+       pending); ``model``: ``first_fine_threshold_lsb`` and the transfer over a full sweep
+       (rows ``boundary_dnl``, ``monotonic``, ``inl_stretch``)
    * - 37
      - While AZO is closed the storage capacitors load the first stage, which settles onto its
        offset with 2.3 to 3.0 counts; 7.5 counts before AZO leave about 8% unstored at ss
      - medium
-     - Not fixed yet
-     - ``offset`` at tt only (row ``offset``); the runs at ss_hot and ss_cold are not made yet
+     - Not fixed yet. Measured at ss_hot: about 7% of the offset unstored. Two tries in
+       ``doc/design_failures.rst`` (earlier release of EQ, smaller storage capacitors), neither
+       taken; the fix needs a lighter load on the first stage while AZO is closed
+     - ``offset`` at tt in CI (row ``offset``); ``make offset-corners`` at ss_hot and ss_cold,
+       30 samples each, recorded in ``doc/crossings.rst`` (1.000 and 1.142 mV, both over 1.0
+       mV, one ss_cold sample crossing at the first fine strobe)
    * - 38
      - About 26 flip-flops a column clocked every count draw about 12 uW, twice the analog
        column, and no figure reported it
@@ -449,3 +458,12 @@ trimmed to the middle of the largest and smallest held step.
      - The channel bench and the model use only the proportional law, code = (512 + 128) x
        target / span(128) - 512, rounded; the trim bench searches the code directly
      - ``channel`` (``trim_code``, ``trimmed_span_error_lsb``) and ``trim`` at every corner
+   * - 44
+     - The held step across the PMOS-to-NMOS buffer boundary at ff_hot is 0.96 mV larger than the
+       step below it (0.22 mV at tt), against 0.15 mV budgeted for the difference between the two
+       buffer types
+     - medium
+     - The NMOS-input buffer's second stage and both buffers' loads changed so that the second
+       stages' gate voltages track the loads over corners and the TAP0 pair keeps its headroom
+       (``doc/design_failures.rst``); 0.02 to 0.12 mV at the four corners on nominal devices
+     - ``buffer_offset`` at every corner (row ``buffer_boundary_step``)

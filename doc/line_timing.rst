@@ -90,25 +90,33 @@ record the 264 counts as not met.
 Equalisation
 ------------
 
-Each mux switch moves X by up to a quarter of the bus span times C_R over the total
-capacitance on X (about 110 mV), which saturates the preamp. Shorting the preamp outputs (EQ)
-removes that memory, but while they are shorted the latch inputs see what the output offset
-storage holds with its sign reversed: the preamp offset and the step that the input switch left
-on X. After EQ opens, the outputs regain it with the preamp's time constant tau, and regain the
-signal with the same time constant, so a level at the threshold moves by V exp(-t/tau) / (1 -
-exp(-t/tau)) for a strobe t after the opening.
+The selection of RAMP2 at 12.5 moves X by half of the full scale times C_R over the total
+capacitance on X (about 230 mV), and each later mux switch by a quarter (about 115 mV), which
+saturates the preamp. Shorting the stage outputs (EQ) removes that memory, but while they are
+shorted the latch inputs see what the output offset storage holds with its sign reversed: the
+stages' offsets and the step that the input switch left on X. After EQ opens, both stages
+regain it through two poles, so the residue at a strobe is far above the exp(-t/tau) of one
+stage. With the first-stage pair at three sigma (11.55 mV at X), measured at ss_hot on the
+extracted column:
 
-- Both coarse strobes come at least 4.5 counts after the EQ that they follow. The preamp is
-  designed for tau of at most 1.0 count at every corner, so the residue is at most 1.1% of
-  what the storage holds (0.07 mV at X for a three-sigma preamp offset of 6 mV).
-- The first fine strobe comes 4 counts after EQ opens, so the residue on the first codes of
-  every segment is at most 1.9% (0.11 mV at X, 0.25 LSB at the pixel, for the same offset). EQ
-  is shared by all columns, so it falls on every segment. It enters the boundary steps, and the
-  real-number model carries it.
+- The first coarse strobe (4.5 counts after a 4-count EQ) decides 0.38 to 0.46 LSB from the
+  column's settled fine threshold, the second (5 counts after a half-count EQ) up to 0.78 LSB.
+- The first fine strobe (4 counts after EQ opens) is up to 1.99 LSB off, the next 0.83 LSB and
+  the third 0.31 LSB. EQ is shared by all columns, so it falls on the first codes of every
+  segment. The model carries it.
+- On nominal devices at tt the first coarse strobe also decides 0.155 mV at X (0.35 LSB) away
+  from the fine strobes, because the fine strobes come every count and the latch's kickback
+  over a run of strobes moves the decision level; a strobe after a quiet spell does not carry it.
+
+The rows coarse_fine_gap and first_code_error hold these at 0.5 LSB and are not met yet
+(``doc/design_failures.rst``).
+
 - At the start of auto-zero, EQ is held for 4.5 counts while the pixel returns to reset and X
   is clamped. Whatever the previous line left in the preamp is gone before the storage
-  settles, and the preamp then has 7.5 counts (7.5 tau) to settle on its own offset before
-  AZO opens.
+  settles, and the preamp then has 7.5 counts to settle on its own offset before AZO opens.
+  While AZO is closed the storage capacitors load the first stage, whose time constant is then
+  about 3.2 to 3.6 counts at ss_hot, so about 7% of its offset is not stored there (the offset
+  runs at the slow corners are in ``doc/crossings.rst``).
 - The input switch opens at count 8, when the buses have recovered from the previous sweep for
   8 counts. What RAMP0 has still to settle then is sampled on C_R, and is the same on every line
   that follows a sweep, so it is a common offset that the endpoint correction removes. The
@@ -116,7 +124,19 @@ exp(-t/tau)) for a strobe t after the opening.
 
 The bench boundary runs twelve columns with a three-sigma preamp offset of either sign and the
 pixel 3 LSB on either side of each boundary, and counts the coarse decisions that pick the
-wrong segment.
+wrong segment. It also finds each column's thresholds, with the same offsets, from pairs of
+columns with the pixel 0.75 LSB below and above each boundary. Both columns of a pair run the
+sequence of a level just above the boundary and then stay on the bus that starts there, held
+at its start. Their latch input differences just before a strobe are interpolated to zero
+between the two pixel levels, which gives the pixel level at which that strobe flips, with
+the latch's own offset left out because it is the same at every strobe. The bench prints:
+
+- coarse_fine_gap_lsb, the largest difference between the threshold at the coarse strobe that
+  decides a boundary and the fine threshold (the mean of the strobes at counts 40 to 42);
+- first_code_error_lsb, the largest difference between the threshold at the first fine strobe
+  (count 32) and the fine threshold;
+- each column's thresholds at these strobes and at counts 33 and 34, in LSB from the boundary
+  at the pixel and in mV above VREF at X, and its attenuation to X and gain to the latch inputs.
 
 Lag and head start
 ------------------

@@ -40,7 +40,7 @@ def bus(number, within):
     return start + (within - RAMP_START) * channel_figures.LSB_VOLTS
 
 
-def synthetic_run(codes=CODES, levels=LEVELS, delays=(1.2,) * 5, lines=2, read_counts=3, column_amps=2e-6, ramp_amps=500e-6, supply=1.8):
+def synthetic_run(codes=CODES, levels=LEVELS, delays=(1.2,) * 5, lines=2, read_counts=3, column_amps=(2e-6,) * 5, ramp_amps=500e-6, supply=1.8):
     """A table as the channel deck writes it: a trim line, a judged line, the judged codes shown from the next line on.
 
     Column i's comparator reads crossed from the first strobe delays[i] counts or more after its
@@ -49,9 +49,9 @@ def synthetic_run(codes=CODES, levels=LEVELS, delays=(1.2,) * 5, lines=2, read_c
     line = channel_figures.COUNTS_PER_LINE
     total = FIRST + lines * line + read_counts
     times = [n * PERIOD / 4 for n in range(4 * total + 1)]
-    table = {"time": times, "vdd": [], "az_logic": [], "qcolumn": [], "qramp": []}
+    table = {"time": times, "vdd": [], "az_logic": [], "qramp": []}
     for index in range(5):
-        table[f"pix{index}"], table[f"cmp{index}"] = [], []
+        table[f"pix{index}"], table[f"cmp{index}"], table[f"qcolumn{index}"] = [], [], []
         for bit in range(10):
             table[f"code{index}_{bit}"] = []
     for number in range(4):
@@ -59,14 +59,15 @@ def synthetic_run(codes=CODES, levels=LEVELS, delays=(1.2,) * 5, lines=2, read_c
 
     crossings = [RAMP_START + level - 256 * (code >> 8) for level, code in zip(levels, codes)]
 
-    charge = 0.0
+    charges = [0.0] * 5
     for time in times:
         count = round(time / PERIOD, 6) - FIRST
         number, within = int(count // line), count % line
         table["vdd"].append(supply)
         table["az_logic"].append(0.5 if within == 0 else 1.0 if 0 < within < 11 and count >= 0 else 0.0)
-        table["qcolumn"].append(charge)
-        charge += column_amps * (1.5 if within < 144 else 0.5) * PERIOD / 4
+        for index in range(5):
+            table[f"qcolumn{index}"].append(charges[index])
+            charges[index] += column_amps[index] * (1.5 if within < 144 else 0.5) * PERIOD / 4
         table["qramp"].append(ramp_amps * time)
         for ramp in range(4):
             table[f"ramp{ramp}"].append(bus(ramp, within))
@@ -101,7 +102,16 @@ def test_a_wrong_code_is_the_worst_wherever_it_sits():
 def test_current_is_the_mean_over_the_judged_line_in_microamps():
     found = channel_figures.figures(synthetic_run())
     assert found["column_current_ua"] == pytest.approx(2.0, rel=0.01)
+    assert found["current_column3_ua"] == pytest.approx(2.0, rel=0.01)
     assert found["ramp_current_ua"] == pytest.approx(500.0, rel=1e-6)
+
+
+def test_column_current_is_the_largest_column_wherever_it_sits():
+    first = channel_figures.figures(synthetic_run(column_amps=(3.1e-6, 2e-6, 2e-6, 2e-6, 1.5e-6)))
+    last = channel_figures.figures(synthetic_run(column_amps=(1.5e-6, 2e-6, 2e-6, 2e-6, 3.1e-6)))
+    assert first["column_current_ua"] == pytest.approx(3.1, rel=0.01)
+    assert last["column_current_ua"] == pytest.approx(3.1, rel=0.01)
+    assert first["current_column4_ua"] == pytest.approx(1.5, rel=0.01)
 
 
 def test_bus_levels_are_read_at_the_coarse_strobes_and_the_first_fine_strobe():

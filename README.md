@@ -124,11 +124,12 @@ The line timing is in `doc/line_timing.rst`, the plan's review and the findings 
 
 | Bench | What it runs | Figures |
 |---|---|---|
-| channel | generator, five columns on 20 pF buses, pixel models (5 kOhm, 1 pF), control block in d_cosim behind transistor drivers, 10 MHz clock; one trim line at code 128, whose span against the middle of the largest and smallest held step sets the code by the DAC's law (base of 512 plus the code), then one judged line | max_error_lsb, column_current_ua, ramp_current_ua, each code, each bus at counts 21, 27 and 32, each column's lag from bus crossing to decision, trim_code, trimmed_span_error_lsb |
+| channel | generator, five columns on 20 pF buses, pixel models (5 kOhm, 1 pF), control block in d_cosim behind transistor drivers, 10 MHz clock; one trim line at code 128, whose span against the middle of the largest and smallest held step sets the code by the DAC's law (base of 512 plus the code), then one judged line; the fine strobes of the trim line, which no figure reads, are gated off | max_error_lsb, column_current_ua (the largest of the five columns' means over the judged line, each also printed), ramp_current_ua, each code, each bus at counts 21, 27 and 32, each column's lag from bus crossing to decision, trim_code, trimmed_span_error_lsb |
 | offset | one column through the line timing, buses held, pixel rising 10 mV over 160 strobes; each strobe read 45 ns after it rises, where the control block samples it; the transient ends at the first strobe read crossed | residual_offset_mv, one mismatch sample a run |
 | noise | .noise of the generator and one column in the conversion and auto-zero states, referred to the pixel, each part also device by device; three more columns measure by transient the share of the sample on X that survives the output storage; an estimate, since ngspice has no periodic noise analysis | input_noise_uv and its parts |
 | comparator | one column after a line that left X 0.1 V past VREF, then a line whose bus crosses the pixel level at a known count (0.25 ns step) | recovery_residue_mv, lag_counts, preamp_gain and the lags of each stage; no row uses it, so CI does not run it, and `signoff sim` and `make crossings` do |
-| boundary | a command (`benches/boundary.py`) that finds the first stage's X-side input devices in the column's netlist, schematic or extracted, and runs `benches/boundary.sp` with them: twelve columns on held buses, the pixel 3 LSB either side of each boundary, those devices moved by plus and minus three sigma of the pair's offset, coarse steps of the line timing (0.5 ns step) | wrong_decisions |
+| boundary | a command (`benches/boundary.py`) that finds the first stage's X-side input devices in the column's netlist, schematic or extracted, and runs `benches/boundary.sp` with them: twelve columns on held buses, the pixel 3 LSB either side of each boundary, those devices moved by plus and minus three sigma of the pair's offset, coarse steps of the line timing (0.5 ns step); twelve more columns in pairs, the pixel 0.75 LSB below and above each boundary with the same offsets, which stay on the bus that starts at the boundary into the fine phase, their latch input differences read 2 ns before each strobe and interpolated to zero between the pair's two levels | wrong_decisions, coarse_fine_gap_lsb (threshold at the deciding coarse strobe against the fine threshold, the mean of strobes 40 to 42), first_code_error_lsb (threshold at the first fine strobe against the same), each column's thresholds |
+| buffer_offset | the four ramp buffers with their tap and bus wiring, 20 pF buses and the columns' load, inputs at the held starts and at the top of the sweep (operating points) | each buffer's offset, boundary_extra_step_mv (the held step across the PMOS-to-NMOS boundary less the step below it) |
 | stability | every loop opened at an amplifier gate with 1 GH and 1 F, one at a time, each bus on its 20 pF | buffer_pm_deg, loop_pm_deg, each loop's margin |
 | startup | supply ramp of 10 us with the pins in their idle state | settle_us, each node's settling |
 | trim | generator alone, binary search on the span over exactly 256 counts against the middle of the largest and smallest held step | code, span_error_lsb |
@@ -148,7 +149,8 @@ catch it), a string segment drawn 5.37 um wide in place of 5.73 um (row boundary
 one model run at tt), and Gray crossing counts passed to the code without conversion (row
 logic_bench). `signoff/column.toml` holds the layout fault below. `make crossings` runs the
 block benches at the crossings of the operating ranges, outside CI, and `doc/crossings.rst`
-records them.
+records them. `make offset-corners` runs the offset bench with 30 samples at ss_hot and ss_cold,
+outside CI; its results are in `doc/crossings.rst` too.
 
 `make layout` draws the whole column in Magic (`layout/column.tcl`, with `layout/column_input.tcl`
 and the drawing helpers in `layout/draw.tcl`) and writes its GDS and PNG into build/layout/. The

@@ -822,3 +822,24 @@ with the same five codes and trim code, the buses within 0.002 LSB and the lags 
 count; at ss_cold the codes and trim code are unchanged too. The gate stays open where the
 agreement bench reuses the circuit. The rest is the latch events of the judged line, which no
 bench-level change found here cuts without touching the design or the tolerances.
+
+Clock inverter at the latch's end and a second output buffer on each side
+-------------------------------------------------------------------------
+
+*Runs: a scratch deck of one extracted column with held inputs and a strobe every count, before
+and after; ``signoff sim signoff/oloramp.toml offset`` (30 samples) and ``channel`` at tt and
+``comparator`` at ss_cold and ss_hot after; ``signoff run signoff/column.toml`` after (SIGNOFF
+PASS).*
+
+Much of the latch's strobe charge went into wiring that was there only for symmetry. clk_b ran
+the latch's full 29 um from a clock inverter at one end, and each regenerating node drove a
+second inverter whose output crossed the column to a NOR output latch. The clock inverter now
+sits on the centre line, so clk_b spans only the tail device and the reset devices (wiring 14.7
+to 11.0 fF, coupling 0.96 and 0.97 fF to s_x and s_r, 1.08 fF to each p node), and the output
+latch is a NAND latch fed by the first inverters, which keeps the regenerating nodes equally
+loaded. The scratch deck fell from 3.79 to 3.52 uA and the channel from 3.57 to 3.30 uA at tt
+(every column within 0.004 uA), with codes 4, 260, 511, 511, 990 (max_error_lsb 1.21) and an
+offset sigma of 0.73 mV. The latch still decides about 9 ns after the strobe at ss_cold. The
+column still misses 3 uA. Taking the wiring off one group at a time in the scratch deck, the
+regenerating nodes' tracks cost about 0.40 uA, clk_b 0.35, p_x, p_r and the latch tail 0.23 and
+the inverters, the output latch and CMP 0.17 (the groups overlap).

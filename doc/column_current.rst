@@ -1,68 +1,74 @@
-Column current: a change to the plan
-====================================
+Column current
+==============
 
-This is a proposed change to the plan's column (``comparator`` and its bias), written for review
-before it is built. Nothing below is built. The figures are from the runs named beside them. Its
-review is in ``doc/design_review.rst`` (rows 25 to 34): a bias line shared by 64 columns recovers
-from the columns' kicks in about 85 counts on the present reference branch, and speeding it up
-costs the whole saving, so the shared bias is not taken as it stands; the narrower latch stays as
-the next step.
+The column row is 3 uA at typical on the extracted column, and its figure is the largest of the
+channel bench's five columns, each the mean of its own supply current over the judged line. The
+column draws 3.20 uA at tt (``signoff sim signoff/oloramp.toml channel --corner tt``, extracted
+column with the latch core drawn around the centre line, every column within 0.003 uA of the
+others), so it still misses the row.
 
 Where the current goes
 ----------------------
 
-The column row is 3 uA at typical on the extracted column. The column draws 3.57 uA at tt in the
-channel bench (``signoff sim signoff/oloramp.toml channel``, extracted column with the latch input
-pair at W=4 L=1). A scratch deck of one extracted column with held inputs and a strobe every count
-splits it:
+A scratch deck of one extracted column with held inputs and a strobe every count splits it. It
+reads 3.40 uA, somewhat more than the channel, whose line strobes 256 of its 288 counts. The
+split by wiring group below was taken before the latch core was drawn again (deck at 3.52 uA).
 
-- bias, the same with no strobe: 1.89 uA, of which the first stage's tail 1.08, the second
+- Bias, the same with no strobe: 1.89 uA, of which the first stage's tail 1.08, the second
   stage's tail 0.54, the column's own reference branch (IBIAS to pbias) 0.135 and the load
-  replica branch (nload) 0.134;
-- the strobe: 2.17 uA more in the deck, where every count strobes; the channel's line strobes
-  256 of its 288 counts and reads about 1.7 uA. With the wiring capacitance taken off every
-  latch, clock and output-buffer net the deck reads 2.94 uA, so the drawn latch's wiring costs
-  about 1.1 uA of it (clk_b 0.45, the regenerating nodes 0.44, p_x, p_r and the latch tail node
-  0.30, the output buffers and the output latch 0.32, each taken off alone; these overlap,
-  since the couplings between the groups count in each).
+  replica branch (nload) 0.134.
+- The strobe: 1.52 uA in the deck (1.63 uA before the latch core was drawn again). Taking the wiring capacitance off one group of nets at a time,
+  the regenerating nodes s_x and s_r cost 0.40 uA, clk_b 0.35 uA, p_x, p_r and the latch's tail
+  node 0.23 uA and the inverters, the output latch and CMP 0.17 uA. The groups overlap, since the
+  couplings between them count in each; all of them together cost 0.82 uA.
 
 The plan's budget was 1.0 uA for the preamp tail, 0.5 uA for the latch and its clock and 0.3 uA
-for the bias share and drivers. The second stage (0.54 uA) came later, with the two-stage
-comparator, and the drawn latch takes three times its budget. Neither tail can shrink: the
-noise estimate is 426 uV at ff_hot against 450, and the codes row at ss_hot holds with 0.26 LSB
-to spare. Halving the latch input pair's area again broke the offset row (1.92 mV sigma), since
-the latch's offset reaches the pixel divided only by about 5.9.
+for the bias share and drivers. The second stage (0.54 uA) came with the two-stage comparator,
+and neither tail can shrink while the noise estimate sits at 426 uV at ff_hot against 450 and
+the coarse and fine thresholds already need faster stages, not slower ones.
 
-Proposed change
----------------
+Steps taken
+-----------
 
-1. **Bias shared by a bank of columns.** One ``column_bias`` cell per bank of 64 columns makes
-   pbias (from IBIAS, as the column's MB1 and MB2 do now) and nload (as MB4 and the replica stack
-   do now), and drives both lines along the bank with a decoupling capacitor of its own on each.
-   The column keeps its tail mirrors (MB3 and MB5) and its loads, and loses MB1, MB2, MB4 and the
-   eight replica devices; its port IBIAS becomes two ports, PBIAS and NLOAD. Saving: 0.27 uA a
-   column, less a share of 0.004 uA for the bias cell.
-2. **A narrower latch.** The latch is redrawn with its clock inverter on the column's centre line,
-   so that clk_b spans the tail and reset devices (about 8 um) instead of the latch's whole width
-   (29 um, half of it there only for symmetry), and with the regenerating nodes' tracks shortened
-   by the same amount. The output latch becomes a NAND latch fed by the first inverters, and the
-   second inverters of the output buffers go. Estimate: 0.5 to 0.7 uA less in the deck, 0.4 to
-   0.5 uA in the channel.
+.. list-table::
+   :header-rows: 1
 
-Estimate at tt: 1.62 uA of bias and about 1.2 uA of strobe, 2.8 to 2.9 uA, against 3 uA.
+   * - Change
+     - Channel at tt (uA)
+     - Outcome
+   * - latch input pair at W=8 L=1 (the drawn column's first latch)
+     - 3.77
+     - over the row
+   * - latch input pair at W=2 L=0.5, a quarter of its area
+     - not run
+     - offset row broken (1.92 mV sigma), not taken
+   * - latch input pair at W=4 L=1
+     - 3.57
+     - kept, offset 0.78 mV
+   * - bias shared across a bank of 64 columns with a narrower latch
+     - not built
+     - the shared lines recover from the columns' kicks in about 85 counts (review rows 25 to 34)
+   * - clock inverter on the latch's centre line, NAND output latch on the first inverters
+     - 3.30
+     - kept (``doc/design_failures.rst``), offset 0.73 mV
+   * - latch core around the centre line, s_x and s_r half as long between shields
+     - 3.20
+     - kept, offset 0.83 mV
+   * - load replica branch at half current
+     - not run
+     - start-up at ss_cold 29.3 us against 20 us, not taken
+   * - reference branch at half current
+     - not drawn
+     - tails moved by up to 3.4% between corners
 
-What the change must show
--------------------------
+Next steps
+----------
 
-- The shared lines are kicked by all 64 columns at once, at every strobe and every mux switch,
-  through each tail device's drain-gate capacitance and each load's gate: the lines must be back
-  within a small share of an LSB's worth of tail current before the next decision. The channel
-  bench then holds one bias cell, the five columns, and the gate and drain-gate capacitance of
-  the other 59 columns on the two lines, switched as the five are.
-- Noise on the shared lines is common to the bank: it moves every column's tail and loads
-  together, which the differential preamp rejects only to its matching. The noise bench adds the
-  bias cell's noise on both lines, referred to the pixel through one column.
-- The bias cell starts up within the start-up row, with the bank's load on its lines.
-- The narrower latch keeps clk_b's coupling to each pair of regenerating and p nodes equal, and
-  the offset row holds on the extracted column.
-- The column current row counts the column's own supply plus the bias cell's current over 64.
+- The full-height metal2 columns of the cross-coupled devices and the inverters, now the largest
+  part of the regenerating nodes' wiring.
+- The replica branch at half current with a start-up aid on nload (0.067 uA), or the bias shared
+  across a bank with a faster line (0.27 uA), which the review turned down as it stood.
+- More gain ahead of the latch, so that its input pair can shrink without breaking the offset
+  row; this competes with the comparator change that the coarse and fine thresholds need.
+- Strobes that stop in a column once it has decided save nothing in the row, whose figure is the
+  column that decides last.

@@ -709,24 +709,33 @@ show it; the datasheet's DNL plot does. It is not repaired yet.
 Held step across the buffer boundary at ff_hot
 ----------------------------------------------
 
-*Runs: ``signoff sim signoff/oloramp.toml buffer_offset`` and ``stability`` at the four corners,
-before and after the change (schematic, nominal devices).*
+*Runs: ``signoff sim signoff/oloramp.toml buffer_offset`` and ``stability`` at the four corners
+(schematic, nominal devices), and ``signoff sim signoff/oloramp.toml model`` at the four corners
+with 20 samples each, before and after the change.*
 
 At ff_hot the held step from RAMP1 to RAMP2, across the PMOS-to-NMOS buffer boundary, was 0.96
 mV larger than the step below it (channel bench, CI run of 561a771), against 0.15 mV in the
-boundary budget. The operating-point bench buffer_offset puts it at 0.92 mV and shows two
-causes. The NMOS-input buffer's second stage (pfet_01v8_lvt, L=0.5) needed 47 mV less gate drive
-than its L=3 loads at ff_hot (9 mV at ss_cold), and a first stage with a gain near 100 turned
-that into 0.51 mV. The TAP0 buffer's PMOS pair sat only 0.14 V from triode over its regular-Vt
-loads at ff_hot, which cut its first-stage gain to 8 and turned a 3.7 mV drain imbalance into
-0.44 mV. The PMOS-input buffer now has nfet_01v8_lvt loads at W=48 L=6, which leave its pair about
-0.3 V, and both second stages are lvt devices at L=1, so that their gate voltages track the
-loads over corners. The nulling resistors and Miller capacitors were tuned again for the larger
-second stages. The extra step is now 0.04, 0.06, 0.02 and 0.12 mV at tt, ss_cold, ss_hot and
-ff_hot, the buffer phase margins at least 60.5 degrees and the held integrator loop 58.6
-degrees at ff_hot (was 60.7). No bias changed. The row buffer_boundary_step keeps it at 0.15 mV.
-The buffers' random offset is still over its 0.35 mV budget (a hand estimate from the kit's
-mismatch constants puts the PMOS-input buffer at 0.69 to 0.71 mV, was 0.80 to 0.84).
+boundary budget. The operating-point bench buffer_offset puts it at 0.92 mV (0.23 at tt, 0.00 at
+ss_cold, 0.14 at ss_hot) and shows two causes. The NMOS-input buffer's second stage
+(pfet_01v8_lvt, L=0.5) needed 47 mV less gate drive than its L=3 loads at ff_hot (9 mV at
+ss_cold), and a first stage with a gain near 100 turned that into 0.51 mV. The TAP0 buffer's
+PMOS pair sat only 0.14 V from triode over its regular-Vt loads at ff_hot, which cut its
+first-stage gain to 8 and turned a 3.7 mV drain imbalance into 0.44 mV.
+
+We gave the PMOS-input buffer nfet_01v8_lvt loads at W=48 L=6 (nf=8), which leave its pair about
+0.3 V, made both second stages lvt devices at L=1, so that their gate voltages track the loads
+over corners, and tuned the nulling resistors and Miller capacitors again. The extra step fell
+to 0.04, 0.06, 0.02 and 0.12 mV at tt, ss_cold, ss_hot and ff_hot, with buffer phase margins of
+at least 60.5 degrees and the held integrator loop at 58.6 degrees at ff_hot. But the model's
+boundary steps over mismatch got worse: 11 of 80 samples over 2.5 LSB (worst 3.11 LSB at
+ff_hot), against 3 of 80 before, and the top five samples of every corner rose by 0.3 to 0.5
+LSB. A hand estimate from the kit's mismatch constants had put the PMOS-input buffer's random
+offset lower, but counted the loads' whole area, and the lvt loads' larger constant (5.46 against
+3.36 mV um) leaves them worse per finger. The change is not taken, and the buffers stay as they
+were. The buffer_offset bench stays in CI with no row, so the systematic step is printed at every
+corner, and the boundary budget carries the measured 0.92 mV at ff_hot in place of 0.15 mV. A
+fix has to lower the systematic step without raising the loads' mismatch, for example regular-Vt
+loads at a larger area with the TAP0 pair's headroom found elsewhere.
 
 Coarse and fine thresholds of one column apart
 ----------------------------------------------
@@ -766,6 +775,22 @@ Tries, each in a scratch copy of the extracted netlist at ss_hot with the pair a
    near 460 uV (not run). At 7 by 7 um the first
    coarse strobe was about 1.2 LSB off. Not taken, and the layout's wiring to those capacitors
    would have to be drawn again.
+
+4. A study on the schematic (``signoff sim ... boundary --schematic`` and ``noise``, ``offset``
+   at 10 samples, scratch decks) of a switch that isolates the first stage's gate from the
+   summing node while the mux and the pixel move. The schematic column already meets both rows
+   at ss_hot (0.18 and 0.19 LSB, against 0.68 and 1.65 LSB on the extracted column), so the study
+   shows only what helps. The best variant (gate isolated on counts 0 to 4.5 and 13.5 to 17, EQ
+   at the start of auto-zero cut to counts 0 to 1 and none at the settle mux, AZO at 13, RAMP2 at
+   14, the pixel stepping 14.5 to 16.5) read 0.12 and 0.29 LSB at ss_hot and 0.20 and 0.08 LSB
+   at tt, narrowed the spread of the fine thresholds between the two offset signs from 3.07 to
+   0.83 LSB at ss_hot (about 4.1 auto-zero time constants, not five), and the offset from 0.56 to
+   0.38 mV (10 samples). The noise estimate rose by 18 uV at ss_hot, most of it, we believe, from
+   the bench reading X behind the new switch. It needs a new control line from the control block,
+   a new column port, the column drawn again, and the model and benches moved to the new timing,
+   so it is not built yet. A variant with AZO inside the isolation reached five time constants
+   but stored the switch's kT/C on the small gate node (1.69 mV offset at ss_hot), and was
+   rejected. None of the variants moved the 0.2 LSB that the strobe history leaves at tt.
 
 The line timing has no counts to spare for this. Every coarse strobe and the first fine strobe
 would need at least six counts after their equalisation at ss_hot, which with the pixel step and
@@ -843,3 +868,31 @@ offset sigma of 0.73 mV. The latch still decides about 9 ns after the strobe at 
 column still misses 3 uA. Taking the wiring off one group at a time in the scratch deck, the
 regenerating nodes' tracks cost about 0.40 uA, clk_b 0.35, p_x, p_r and the latch tail 0.23 and
 the inverters, the output latch and CMP 0.17 (the groups overlap).
+
+Latch core drawn around the centre line
+---------------------------------------
+
+*Runs: a scratch deck of one extracted column with held inputs and a strobe every count, with a
+probe on MT and the reset devices; on the redrawn column, ``signoff sim
+signoff/oloramp.toml`` of the offset and channel benches at tt, the comparator bench at ss_cold
+and ss_hot and the noise bench at ff_hot; ``signoff run signoff/column.toml`` (SIGNOFF PASS).*
+
+The cross-coupled pairs sat outside the latch input pair, so s_x and s_r each ran about 18 um
+across the latch on adjacent tracks. MC1 to MC4 and the first inverters now sit between the
+input pair and the centre line, and each regenerating node runs about 9.5 um between grounded
+metal3 shields. The wiring on each node fell from 13.0 to 11.3 fF and the coupling between them
+from 3.7 to 2.2 fF. clk_b costs more than its own charge because the p nodes, lt and one
+regenerating node swing against it, so every coupling to it is charged across twice the supply;
+it now takes the lowest track beside the reset gates, and its coupling to each p node fell from
+1.08 to 0.40 fF. A probe showed no current through MT and the reset devices together at either
+clock edge. The scratch deck fell from 3.52 to 3.40 uA and the channel from 3.30 to 3.20 uA at
+tt, with the same codes (max_error_lsb 1.21). The offset sigma rose from 0.73 to 0.83 mV (30
+samples, mean +0.11 mV), still within the row, for a reason not found yet; the noise estimate is
+426 uV at ff_hot and the lag at ss_hot stays 3 counts. The column still misses 3 uA.
+
+We also halved the load replica's current (a second device in series with MB4 and a replica
+stack of sixteen devices). nload held within 0.8% at every corner, but its doubled gate area,
+charged by half the current, took start-up at ss_cold from 9.2 to 29.3 us against 20 us, and it
+added 11% to the column's area, so it was not taken. Halving the reference branch moved the
+tails by up to 3.4% between corners, because in the models a series pair of unit devices
+differs from a single unit, so it was not drawn.

@@ -463,7 +463,9 @@ trimmed to the middle of the largest and smallest held step.
        step below it (0.22 mV at tt), against 0.15 mV budgeted for the difference between the two
        buffer types
      - medium
-     - The NMOS-input buffer's second stage and both buffers' loads changed so that the second
-       stages' gate voltages track the loads over corners and the TAP0 pair keeps its headroom
-       (``doc/design_failures.rst``); 0.02 to 0.12 mV at the four corners on nominal devices
-     - ``buffer_offset`` at every corner (row ``buffer_boundary_step``)
+     - Not fixed. The cause is found (``doc/design_failures.rst``): a change of the loads and
+       second stages took the step to 0.02 to 0.12 mV at the four corners, but raised the
+       buffers' random offset so that 11 of 80 model samples passed 2.5 LSB against 3, so it
+       was not taken, and the boundary budget carries the measured 0.92 mV at ff_hot
+     - ``buffer_offset`` at every corner (``boundary_extra_step_mv``, printed, no row); ``model``
+       (row ``boundary_dnl``, pending)

@@ -324,20 +324,28 @@ set yBarP -106.7
 set yBarN -116.7
 proc prow {w} { global yBarP; expr {$yBarP + $w / 2.0 + 0.83} }
 proc nrow {w} { global yBarN; expr {$yBarN + $w / 2.0 + 0.785} }
+
+# The cross-coupled devices and the first inverters sit beside the centre line,
+# inside the input pair, so that s_x and s_r reach only across the middle.
+set xCross 2.7
+set xInverter 5.0
+set xInput 8.15
+set xReset 7.3
+set xResetP 9.6
 set latchpair {w 2 l 1 nf 2 botc 0 viagb 100}    ;# XMA1, XMA2 as two fingers
 place MT pfet_01v8 0 [prow 1] w 1 l 0.5 viagb 100
-place MA1 pfet_01v8 -3.6 [prow 2] {*}$latchpair
-place MA2 pfet_01v8 3.6 [prow 2] {*}$latchpair
+place MA1 pfet_01v8 -$xInput [prow 2] {*}$latchpair
+place MA2 pfet_01v8 $xInput [prow 2] {*}$latchpair
 foreach name {MA1 MA2} {
     gatebar $name
     lassign [dict get $devices $name] x y
     rect m1 [expr {$x - 1.125}] [expr {$y + 1.025}] [expr {$x + 1.125}] [expr {$y + 1.52}]
 }
-place MC1 pfet_01v8 -7.6 [prow 2] w 2 l 0.5 viagb 100
-place MC2 pfet_01v8 7.6 [prow 2] w 2 l 0.5 viagb 100
-place MC3 nfet_01v8 -7.6 [nrow 1] w 1 l 0.5 viagb 100
-place MC4 nfet_01v8 7.6 [nrow 1] w 1 l 0.5 viagb 100
-foreach {name x} {MZ3 -5.08 MZ1 -2.78 MZ2 2.78 MZ4 5.08} {
+place MC1 pfet_01v8 -$xCross [prow 2] w 2 l 0.5 viagb 100
+place MC2 pfet_01v8 $xCross [prow 2] w 2 l 0.5 viagb 100
+place MC3 nfet_01v8 -$xCross [nrow 1] w 1 l 0.5 viagb 100
+place MC4 nfet_01v8 $xCross [nrow 1] w 1 l 0.5 viagb 100
+foreach {name x} [list MZ3 -$xResetP MZ1 -$xReset MZ2 $xReset MZ4 $xResetP] {
     place $name nfet_01v8 $x [nrow 0.42] {*}$switch viagb 100
 }
 
@@ -370,8 +378,8 @@ proc shared {p n tp tn} {
     wire m2 0.26 {*}$a {*}$b
     return [lindex $a 0]
 }
-column MPBX1 MNBX1 -10.4 0.42 0.42
-column MPBR1 MNBR1 10.4 0.42 0.42 s
+column MPBX1 MNBX1 -$xInverter 0.42 0.42
+column MPBR1 MNBR1 $xInverter 0.42 0.42 s
 set xC1g [shared MC1 MC3 gb g]
 set xC1d [shared MC1 MC3 d d]
 set xC2g [shared MC2 MC4 gb g]
@@ -379,38 +387,37 @@ set xC2s [shared MC2 MC4 s s]
 
 # Every latch track and drop has a mirror image, because a fraction of a
 # femtofarad more clock coupling on one regenerating node shifts the
-# comparator by millivolts. s_x and s_r cross the centre line, so they take
-# two tracks between grounded metal3 shields, and the s_r drop from MZ2 runs
-# on up to the s_x track to match the one from MZ1. clk_b rises from the
-# clock inverter on x = 0 and spans only MT and the reset devices.
+# comparator by millivolts. s_x and s_r each run between grounded metal3
+# shields, and the s_r drop from MZ2 runs on up to the s_x track to match the
+# one from MZ1. clk_b takes the lowest track, next to the reset gates and away
+# from the p nodes, which swing against it at every strobe.
 set yLt -107.5
 set yP -108.3
-set yClk -109.1
-set yShieldS -109.9
-set ySx -110.7
+set yShieldP -109.1
+set ySx -109.9
+set yShieldS -110.7
 set ySr -111.5
 set yShieldR -112.3
-set yInv -113.1
+set yClk -113.1
+set yInv -113.9
 net $yLt [list [term MT d] [term MA1 0] [term MA1 2] [term MA2 0] [term MA2 2]]
 net $yP [list [term MA1 1] [term MC1 s] [term MZ3 d]]
 net $yP [list [term MA2 1] [term MC2 d] [term MZ4 s]]
-foreach sign {-1 1} {
-    rect m2 [expr {$sign * 4.6}] [expr {$yP - 0.185}] [expr {$sign * 3.6}] [expr {$yP + 0.185}]
-}
 net $yClk [list [term MT gb] [term MZ1 g] [term MZ2 g] [term MZ3 g] [term MZ4 g]]
 via1 {*}[term MNCLK d]
-net $ySx [list [term MZ1 d]] [list $xC1d $xC2g -10.4]
-foreach x [list $xC1d $xC2g -10.4] { via2 $x $ySx }
-net $ySr [list [term MZ2 s]] [list $xC2s $xC1g 10.4]
-foreach x [list $xC2s $xC1g 10.4] { via2 $x $ySr }
+set xInverterOut [expr {$xInverter - 0.48}]
+net $ySx [list [term MZ1 d]] [list $xC1d $xC2g -$xInverter]
+foreach x [list $xC1d $xC2g -$xInverter] { via2 $x $ySx }
+net $ySr [list [term MZ2 s]] [list $xC2s $xC1g $xInverter]
+foreach x [list $xC2s $xC1g $xInverter] { via2 $x $ySr }
 set xs [lindex [term MZ2 s] 0]
 wire m2 0.26 $xs $ySr $xs $ySx
 pad m2 $xs $ySx 0.185
-foreach y [list $yShieldS $yShieldR] {
+foreach y [list $yShieldP $yShieldS $yShieldR] {
     wire m3 0.4 -$strap $y 11.2 $y
     via2 -$strap $y
 }
-foreach {a b} {-9.92 -6.1 9.92 6.1} {
+foreach {a b} [list -$xInverterOut -6.1 $xInverterOut 6.1] {
     via2 $a $yInv
     via2 $b $yInv
     wire m3 0.4 $a $yInv $b $yInv

@@ -38,24 +38,24 @@ C {devices/lab_pin.sym} 1260 -30 0 0 {name=l17 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1260 30 0 0 {name=l18 sig_type=std_logic lab=first}
 C {devices/lab_pin.sym} 1220 0 0 0 {name=l19 sig_type=std_logic lab=load}
 C {devices/lab_pin.sym} 1260 0 0 0 {name=l20 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1500 0 0 0 {name=M5 W=330 L=1 nf=33 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1500 0 0 0 {name=M5 W=100 L=0.5 nf=20 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1520 -30 0 0 {name=l21 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1520 30 0 0 {name=l22 sig_type=std_logic lab=OUT}
 C {devices/lab_pin.sym} 1480 0 0 0 {name=l23 sig_type=std_logic lab=first}
 C {devices/lab_pin.sym} 1520 0 0 0 {name=l24 sig_type=std_logic lab=VDD}
-T {second stage, L=1 so its gate voltage tracks the loads over corners} 1530 40 0 0 0.2 0.2 {}
+T {second stage, same gate voltage as the loads} 1530 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1760 0 0 0 {name=M6 W=112 L=2 nf=14 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1780 -30 0 0 {name=l25 sig_type=std_logic lab=OUT}
 C {devices/lab_pin.sym} 1740 0 0 0 {name=l26 sig_type=std_logic lab=IBIAS}
 C {devices/lab_pin.sym} 1780 30 0 0 {name=l27 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1780 0 0 0 {name=l28 sig_type=std_logic lab=VSS}
 T {112 uA, sets the output pole on the 20 pF bus} 1790 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 2020 0 0 0 {name=R1 W=1.41 L=24 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 2020 0 0 0 {name=R1 W=1.41 L=28 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 2020 -30 0 0 {name=l29 sig_type=std_logic lab=first}
 C {devices/lab_pin.sym} 2020 30 0 0 {name=l30 sig_type=std_logic lab=zero}
 C {devices/lab_pin.sym} 2000 0 0 0 {name=l31 sig_type=std_logic lab=VSS}
-T {nulling resistor, about 6 kOhm, puts the zero below the output pole at ff_hot} 2050 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 200 220 0 0 {name=C1 model=cap_mim_m3_1 W=53 L=53 MF=1 spiceprefix=X}
+T {nulling resistor, about 7 kOhm, puts the zero below the output pole at ff_hot} 2050 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 200 220 0 0 {name=C1 model=cap_mim_m3_1 W=51 L=51 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 200 190 0 0 {name=l32 sig_type=std_logic lab=zero}
 C {devices/lab_pin.sym} 200 250 0 0 {name=l33 sig_type=std_logic lab=OUT}
-T {Miller capacitor, sized for phase margin with the L=1 second stage} 230 260 0 0 0.2 0.2 {}
+T {Miller capacitor} 230 260 0 0 0.2 0.2 {}

@@ -732,8 +732,8 @@ ff_hot), against 3 of 80 before, and the top five samples of every corner rose b
 LSB. A hand estimate from the kit's mismatch constants had put the PMOS-input buffer's random
 offset lower, but counted the loads' whole area, and the lvt loads' larger constant (5.46 against
 3.36 mV um) leaves them worse per finger. The change is not taken, and the buffers stay as they
-were. The buffer_offset bench stays in CI with no row, so the systematic step is printed at every
-corner, and the boundary budget carries the measured 0.92 mV at ff_hot in place of 0.15 mV. A
+were. The buffer_offset bench stays in the configuration with no row (``signoff sim`` runs it at any
+corner; CI does not), and the boundary budget carries the measured 0.92 mV at ff_hot in place of 0.15 mV. A
 fix has to lower the systematic step without raising the loads' mismatch, for example regular-Vt
 loads at a larger area with the TAP0 pair's headroom found elsewhere.
 

@@ -467,5 +467,5 @@ trimmed to the middle of the largest and smallest held step.
        second stages took the step to 0.02 to 0.12 mV at the four corners, but raised the
        buffers' random offset so that 11 of 80 model samples passed 2.5 LSB against 3, so it
        was not taken, and the boundary budget carries the measured 0.92 mV at ff_hot
-     - ``buffer_offset`` at every corner (``boundary_extra_step_mv``, printed, no row); ``model``
+     - ``buffer_offset`` by ``signoff sim`` at any corner (``boundary_extra_step_mv``, no row, not run in CI); ``model``
        (row ``boundary_dnl``, pending)

@@ -324,34 +324,22 @@ set yBarP -106.7
 set yBarN -116.7
 proc prow {w} { global yBarP; expr {$yBarP + $w / 2.0 + 0.83} }
 proc nrow {w} { global yBarN; expr {$yBarN + $w / 2.0 + 0.785} }
-
-# The cross-coupled devices and the first inverters sit beside the centre line,
-# inside the input pair, so that s_x and s_r reach only across the middle.
-set xCross 2.7
-set xInverter 5.0
-set xInput 8.15
-set xReset 7.3
-set xResetP 9.6
 set latchpair {w 2 l 1 nf 2 botc 0 viagb 100}    ;# XMA1, XMA2 as two fingers
 place MT pfet_01v8 0 [prow 1] w 1 l 0.5 viagb 100
-place MA1 pfet_01v8 -$xInput [prow 2] {*}$latchpair
-place MA2 pfet_01v8 $xInput [prow 2] {*}$latchpair
+place MA1 pfet_01v8 -3.6 [prow 2] {*}$latchpair
+place MA2 pfet_01v8 3.6 [prow 2] {*}$latchpair
 foreach name {MA1 MA2} {
     gatebar $name
     lassign [dict get $devices $name] x y
     rect m1 [expr {$x - 1.125}] [expr {$y + 1.025}] [expr {$x + 1.125}] [expr {$y + 1.52}]
 }
-place MC1 pfet_01v8 -$xCross [prow 2] w 2 l 0.5 viagb 100
-place MC2 pfet_01v8 $xCross [prow 2] w 2 l 0.5 viagb 100
-place MC3 nfet_01v8 -$xCross [nrow 1] w 1 l 0.5 viagb 100
-place MC4 nfet_01v8 $xCross [nrow 1] w 1 l 0.5 viagb 100
-foreach {name x} [list MZ3 -$xResetP MZ1 -$xReset MZ2 $xReset MZ4 $xResetP] {
+place MC1 pfet_01v8 -7.6 [prow 2] w 2 l 0.5 viagb 100
+place MC2 pfet_01v8 7.6 [prow 2] w 2 l 0.5 viagb 100
+place MC3 nfet_01v8 -7.6 [nrow 1] w 1 l 0.5 viagb 100
+place MC4 nfet_01v8 7.6 [nrow 1] w 1 l 0.5 viagb 100
+foreach {name x} {MZ3 -3.6 MZ1 -1.2 MZ2 1.2 MZ4 3.6} {
     place $name nfet_01v8 $x [nrow 0.42] {*}$switch viagb 100
 }
-
-# clock inverter n device on the centre line, its drain strip on x = 0
-place MNCLK nfet_01v8 -0.48 [nrow 0.42] {*}$switch viagb 100
-tiedown MNCLK s
 tiedown MT s
 tiedown MC3 s
 tiedown MC4 d
@@ -378,8 +366,11 @@ proc shared {p n tp tn} {
     wire m2 0.26 {*}$a {*}$b
     return [lindex $a 0]
 }
-column MPBX1 MNBX1 -$xInverter 0.42 0.42
-column MPBR1 MNBR1 $xInverter 0.42 0.42 s
+column MPBX1 MNBX1 -10.4 0.42 0.42
+column MPBX2 MNBX2 -12.8 0.42 0.42
+column MPBR1 MNBR1 10.4 0.42 0.42 s
+column MPBR2 MNBR2 12.8 0.42 0.42 s
+column MPCLK MNCLK -15.2 1 0.42
 set xC1g [shared MC1 MC3 gb g]
 set xC1d [shared MC1 MC3 d d]
 set xC2g [shared MC2 MC4 gb g]
@@ -387,37 +378,37 @@ set xC2s [shared MC2 MC4 s s]
 
 # Every latch track and drop has a mirror image, because a fraction of a
 # femtofarad more clock coupling on one regenerating node shifts the
-# comparator by millivolts. s_x and s_r each run between grounded metal3
-# shields, and the s_r drop from MZ2 runs on up to the s_x track to match the
-# one from MZ1. clk_b takes the lowest track, next to the reset gates and away
-# from the p nodes, which swing against it at every strobe.
+# comparator by millivolts. s_x and s_r cross the centre line, so they take
+# two tracks between grounded metal3 shields, and the s_r drop from MZ2 runs
+# on up to the s_x track to match the one from MZ1.
 set yLt -107.5
 set yP -108.3
-set yShieldP -109.1
-set ySx -109.9
-set yShieldS -110.7
+set yClk -109.1
+set yShieldS -109.9
+set ySx -110.7
 set ySr -111.5
 set yShieldR -112.3
-set yClk -113.1
-set yInv -113.9
+set yInv -113.1
 net $yLt [list [term MT d] [term MA1 0] [term MA1 2] [term MA2 0] [term MA2 2]]
 net $yP [list [term MA1 1] [term MC1 s] [term MZ3 d]]
 net $yP [list [term MA2 1] [term MC2 d] [term MZ4 s]]
-net $yClk [list [term MT gb] [term MZ1 g] [term MZ2 g] [term MZ3 g] [term MZ4 g]]
-via1 {*}[term MNCLK d]
-set xInverterOut [expr {$xInverter - 0.48}]
-net $ySx [list [term MZ1 d]] [list $xC1d $xC2g -$xInverter]
-foreach x [list $xC1d $xC2g -$xInverter] { via2 $x $ySx }
-net $ySr [list [term MZ2 s]] [list $xC2s $xC1g $xInverter]
-foreach x [list $xC2s $xC1g $xInverter] { via2 $x $ySr }
+foreach sign {-1 1} {
+    rect m2 [expr {$sign * 3.12}] [expr {$yP - 0.185}] [expr {$sign * 3.6}] [expr {$yP + 0.185}]
+}
+net $yClk [list [term MT gb] [term MZ1 g] [term MZ2 g] [term MZ3 g] [term MZ4 g]] {-14.72 14.72}
+via2 -14.72 $yClk
+net $ySx [list [term MZ1 d]] [list $xC1d $xC2g -10.4]
+foreach x [list $xC1d $xC2g -10.4] { via2 $x $ySx }
+net $ySr [list [term MZ2 s]] [list $xC2s $xC1g 10.4]
+foreach x [list $xC2s $xC1g 10.4] { via2 $x $ySr }
 set xs [lindex [term MZ2 s] 0]
 wire m2 0.26 $xs $ySr $xs $ySx
 pad m2 $xs $ySx 0.185
-foreach y [list $yShieldP $yShieldS $yShieldR] {
+foreach y [list $yShieldS $yShieldR] {
     wire m3 0.4 -$strap $y 11.2 $y
     via2 -$strap $y
 }
-foreach {a b} [list -$xInverterOut -6.1 $xInverterOut 6.1] {
+foreach {a b} {-9.92 -12.8 9.92 12.8} {
     via2 $a $yInv
     via2 $b $yInv
     wire m3 0.4 $a $yInv $b $yInv
@@ -435,58 +426,72 @@ foreach sign {-1 1} {
     wire m4 0.4 [expr {$sign * $xLatch}] $yLatchIn [expr {$sign * $xLatch}] [expr {$yC2 - 6.2}]
 }
 
+set yLatchBarN $yBarN
+
 # OUTPUT LATCH AND CONTROL
-# The NAND latch halves are mirrored about the centre line, with the clock
-# inverter's p device between them.
 set yBarP -120.7
 set yBarN -130.7
-foreach {name x} {AZA -15.3 AZB -13.0 AZOA -10.7 AZOB -8.4 OUT 8.4 EQA 10.7 EQB 13.0} {
+set names {AZA AZB AZOA AZOB EQA EQB Q1 Q2 QB2 QB1 OUT}
+set i 0
+foreach name $names {
+    set x [expr {-10.8 + 2.3 * $i}]
     set px($name) $x
+    incr i
+    if {[string match Q* $name]} continue
     column MP$name MN$name $x 1 0.42
 }
-foreach {name x} {Q1 -6.1 Q2 -3.8 QB2 3.8 QB1 6.1} {
-    set px($name) $x
-    place MP$name pfet_01v8 $x [prow 0.42] w 0.42 l 0.15 viagb 100
-    place MN$name nfet_01v8 $x [nrow 0.42] w 0.42 l 0.15 viagb 100
-    shared MP$name MN$name gb g
+foreach {p n x} [list MPQ1 MNQ1 $px(Q1) MPQ2 MNQ2 $px(Q2) MPQB2 MNQB2 $px(QB2) MPQB1 MNQB1 $px(QB1)] {
+    place $p pfet_01v8 $x [prow 1] w 1 l 0.15 viagb 100
+    place $n nfet_01v8 $x [nrow 0.42] w 0.42 l 0.15 viagb 100
+    shared $p $n gb g
 }
-foreach name {MPQ1 MPQ2 MNQ2} { tiedown $name d }
-foreach name {MPQB1 MPQB2 MNQB2} { tiedown $name s }
-wire m1 0.23 {*}[term MNQ1 d] {*}[term MNQ2 s]
-wire m1 0.23 {*}[term MNQB1 s] {*}[term MNQB2 d]
-set xHold [shared MPQ1 MNQ1 s s]
-set xHoldB [shared MPQB1 MNQB1 d d]
-rect nwell -16.4 [expr {$yBarP - 0.265}] 14.4 [expr {[prow 1] + 1.595}]
-wire m1 0.23 -16.2 $yBarP $strap $yBarP
-wire m1 0.23 -$strap $yBarN 14.4 $yBarN
+tiedown MPQ1 s
+tiedown MNQ1 s
+tiedown MNQ2 s
+tiedown MPQB1 d
+tiedown MNQB1 d
+tiedown MNQB2 d
+set a [term MPQ1 d]
+set b [term MPQ2 s]
+wire m1 0.23 {*}$a {*}$b
+set a [term MPQB1 s]
+set b [term MPQB2 d]
+wire m1 0.23 {*}$a {*}$b
+set xHold [shared MPQ2 MNQ2 d d]
+set xHoldB [shared MPQB2 MNQB2 s s]
+rect nwell -12.0 [expr {$yBarP - 0.265}] 13.4 [expr {[prow 1] + 1.595}]
+wire m1 0.23 -12.0 $yBarP $strap $yBarP
+wire m1 0.23 -$strap $yBarN 13.4 $yBarN
 
-# clock inverter p device, drain on the clk_b riser and gate under the n device's
-place MPCLK pfet_01v8 -0.48 [prow 1] w 1 l 0.15 viagb 100
-tiedown MPCLK s
-set drain [term MPCLK d]
-via1 {*}$drain
-wire m2 0.26 {*}$drain [lindex $drain 0] $yClk
-set xClk [shared MPCLK MNCLK g gb]
-
-# x_inv and r_inv down the input gate lines of the latch halves
-foreach name {MPQ1 MPQB1} {
-    set gate [term $name gb]
-    wire m2 0.26 {*}$gate [lindex $gate 0] $yInv
-}
-
+set xOut(AZA) -10.32
 foreach name {AZA AZB AZOA AZOB EQA EQB OUT} { set xOut($name) [expr {$px($name) + 0.48}] }
 set yHold -121.5
 set yHoldB -122.3
+set yRbuf -123.1
+set yXbuf -123.9
 set yAzb -124.7
 set yAzo -125.5
 set yEqb -126.3
 set yAzOnL -127.1
 set yAzoOn -127.9
 set yEqOn -128.7
-net $yHold [list [term MPQ2 s]] [list $xHold $px(QB2)]
+net $yHold [list [term MNQ1 d]] [list $xHold $px(QB2)]
 foreach x [list $xHold $px(QB2)] { via2 $x $yHold }
-net $yHoldB [list [term MPQB2 d]] [list $xHoldB $px(Q2) $px(OUT)]
+net $yHoldB [list [term MNQB1 s]] [list $xHoldB $px(Q2) $px(OUT)]
 foreach x [list $xHoldB $px(Q2) $px(OUT)] { via2 $x $yHoldB }
+foreach {y x1 x2} [list $yRbuf 13.28 $px(Q1) $yXbuf -12.32 $px(QB1)] {
+    via2 $x1 $y
+    via2 $x2 $y
+    wire m3 0.4 $x1 $y $x2 $y
+}
+# r_buf leaves the mirrored buffer at 12.32 and steps out past the output inverter
+set yStep [expr {$yLatchBarN - 0.9}]
+wire m2 0.26 12.32 [expr {$yLatchBarN + 0.995}] 12.32 $yStep
+via2 12.32 $yStep
+wire m3 0.4 12.32 $yStep 13.28 $yStep
+via2 13.28 $yStep
+wire m2 0.26 13.28 $yStep 13.28 $yRbuf
+wire m2 0.26 -12.32 [expr {$yLatchBarN + 0.995}] -12.32 $yXbuf
 foreach {a b y} [list $xOut(AZA) $px(AZB) $yAzb $xOut(AZOA) $px(AZOB) $yAzo $xOut(EQA) $px(EQB) $yEqb] {
     via2 $a $y
     via2 $b $y
@@ -569,7 +574,7 @@ set yLogic -125.0
 terminal AZ m2 [expr {$xCentre + $px(AZA)}] $yLogic 0.13 14
 terminal AZO m2 [expr {$xCentre + $px(AZOA)}] $yLogic 0.13 15
 terminal EQ m2 [expr {$xCentre + $px(EQA)}] $yLogic 0.13 16
-terminal CLK m2 [expr {$xCentre + $xClk}] -117.4 0.13 17
+terminal CLK m2 [expr {$xCentre - 15.2}] -113.0 0.13 17
 terminal CMP m2 [expr {$xCentre + $xOut(OUT)}] $yLogic 0.13 18
 terminal X m5 $xCentre 5.0 0.8 19
 terminal RSEL m3 $xRselJoin [flip $yBar] 0.2 20

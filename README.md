@@ -129,7 +129,7 @@ The line timing is in `doc/line_timing.rst`, the plan's review and the findings 
 | noise | .noise of the generator and one column in the conversion and auto-zero states, referred to the pixel, each part also device by device; three more columns measure by transient the share of the sample on X that survives the output storage; an estimate, since ngspice has no periodic noise analysis | input_noise_uv and its parts |
 | comparator | one column after a line that left X 0.1 V past VREF, then a line whose bus crosses the pixel level at a known count (0.25 ns step) | recovery_residue_mv, lag_counts, preamp_gain and the lags of each stage; no row uses it, so CI does not run it, and `signoff sim` and `make crossings` do |
 | boundary | a command (`benches/boundary.py`) that finds the first stage's X-side input devices in the column's netlist, schematic or extracted, and runs `benches/boundary.sp` with them: twelve columns on held buses, the pixel 3 LSB either side of each boundary, those devices moved by plus and minus three sigma of the pair's offset, coarse steps of the line timing (0.5 ns step); twelve more columns in pairs, the pixel 0.75 LSB below and above each boundary with the same offsets, which stay on the bus that starts at the boundary into the fine phase, their latch input differences read 2 ns before each strobe and interpolated to zero between the pair's two levels | wrong_decisions, coarse_fine_gap_lsb (threshold at the deciding coarse strobe against the fine threshold, the mean of strobes 40 to 42), first_code_error_lsb (threshold at the first fine strobe against the same), each column's thresholds |
-| buffer_offset | the four ramp buffers with their tap and bus wiring, 20 pF buses and the columns' load, inputs at the held starts and at the top of the sweep (operating points) | each buffer's offset, boundary_extra_step_mv (the held step across the PMOS-to-NMOS boundary less the step below it); no row judges them, CI prints them |
+| buffer_offset | the four ramp buffers with their tap and bus wiring, 20 pF buses and the columns' load, inputs at the held starts and at the top of the sweep (operating points) | each buffer's offset, boundary_extra_step_mv (the held step across the PMOS-to-NMOS boundary less the step below it); no row judges them, so CI does not run it, and `signoff sim` does |
 | stability | every loop opened at an amplifier gate with 1 GH and 1 F, one at a time, each bus on its 20 pF | buffer_pm_deg, loop_pm_deg, each loop's margin |
 | startup | supply ramp of 10 us with the pins in their idle state | settle_us, each node's settling |
 | trim | generator alone, binary search on the span over exactly 256 counts against the middle of the largest and smallest held step | code, span_error_lsb |

@@ -3,21 +3,24 @@ Column current
 
 The column row is 3 uA at typical on the extracted column, and its figure is the largest of the
 channel bench's five columns, each the mean of its own supply current over the judged line. The
-column draws 3.20 uA at tt (``signoff sim signoff/oloramp.toml channel --corner tt``, extracted
-column with the latch core drawn around the centre line, every column within 0.003 uA of the
-others), so it still misses the row.
+column as drawn draws 3.57 uA at tt in the channel bench (every column within 0.02 uA of the
+others), so it misses the row. Two changes to the latch brought it to 3.20 uA and were taken
+back, because with them the model and the transistors disagreed by 2 LSB on the level beside the
+512 boundary (``doc/design_failures.rst``); they come back once the coarse and fine thresholds
+of a column agree.
 
 Where the current goes
 ----------------------
 
-A scratch deck of one extracted column with held inputs and a strobe every count splits it. It
-reads 3.40 uA, somewhat more than the channel, whose line strobes 256 of its 288 counts. The
-split by wiring group below was taken before the latch core was drawn again (deck at 3.52 uA).
+A scratch deck of one extracted column with held inputs and a strobe every count splits it. With
+the clock inverter on the centre line and the NAND output latch it read 3.52 uA (3.79 uA as
+drawn now), somewhat more than the channel, whose line strobes 256 of its 288 counts, and the
+split by wiring group below is from that deck.
 
 - Bias, the same with no strobe: 1.89 uA, of which the first stage's tail 1.08, the second
   stage's tail 0.54, the column's own reference branch (IBIAS to pbias) 0.135 and the load
   replica branch (nload) 0.134.
-- The strobe: 1.52 uA in the deck (1.63 uA before the latch core was drawn again). Taking the wiring capacitance off one group of nets at a time,
+- The strobe: 1.63 uA in that deck (1.91 uA as drawn now). Taking the wiring capacitance off one group of nets at a time,
   the regenerating nodes s_x and s_r cost 0.40 uA, clk_b 0.35 uA, p_x, p_r and the latch's tail
   node 0.23 uA and the inverters, the output latch and CMP 0.17 uA. The groups overlap, since the
   couplings between them count in each; all of them together cost 0.82 uA.
@@ -50,10 +53,10 @@ Steps taken
      - the shared lines recover from the columns' kicks in about 85 counts (review rows 25 to 34)
    * - clock inverter on the latch's centre line, NAND output latch on the first inverters
      - 3.30
-     - kept (``doc/design_failures.rst``), offset 0.73 mV
+     - built, offset 0.73 mV; taken back with the next (agreement row)
    * - latch core around the centre line, s_x and s_r half as long between shields
      - 3.20
-     - kept, offset 0.83 mV
+     - built, offset 0.83 mV; taken back, since the agreement row failed (2 LSB)
    * - load replica branch at half current
      - not run
      - start-up at ss_cold 29.3 us against 20 us, not taken

@@ -896,3 +896,19 @@ charged by half the current, took start-up at ss_cold from 9.2 to 29.3 us agains
 added 11% to the column's area, so it was not taken. Halving the reference branch moved the
 tails by up to 3.4% between corners, because in the models a series pair of unit devices
 differs from a single unit, so it was not drawn.
+
+Latch changes taken back for the agreement row
+----------------------------------------------
+
+*Run: the clean-clone ``.ci/run`` of 1a82579 (exit 2).*
+
+With both latch changes above, the CI run failed on one row that had been met: agreement read
+2 LSB at tt. The transistor channel read 4, 260, 511, 511 and 990 and the model 4, 260, 511,
+513 and 990 (trim code 118). The level at 512.75 LSB sits inside the gap between the column's
+coarse and fine thresholds, so the transistors take segment 1 and read its end code, while the
+model, whose coarse thresholds come from its own block run of the column, takes segment 2. With
+the latch as drawn before, the model reads 512 there and the rows agree within 1 LSB. Both latch
+changes are taken back until the coarse and fine thresholds agree, which removes the case. The
+same run read the column at 3.198 uA, the codes within 1.75 LSB at every corner, coarse_fine_gap
+1.243 LSB worst (ss_cold) and first_code_error 1.647 LSB worst (ss_hot), boundary_dnl 3.39 LSB
+worst with 3 of 80 samples over, and took 2182 s and 241 core-minutes.

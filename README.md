@@ -31,7 +31,7 @@ specification's 264 (see `doc/line_timing.rst`). The datasheet is `doc/datasheet
 
 ## Results
 
-Every figure below comes from one run, the `.ci/run` of commit 1372d3c on a clean clone with
+Every figure below comes from one run, the `.ci/run` of commit 11780da on a clean clone with
 an empty HOME and `../shared` beside it read-only (2026-12-21). It runs `signoff run` on
 `signoff/column.toml`, which ended `SIGNOFF PASS`, and on `signoff/oloramp.toml` at the four
 corners of the specification (tt 1.80 V 27 C, ss_cold 1.62 V -20 C, ss_hot 1.62 V 85 C, ff_hot
@@ -45,7 +45,7 @@ netlists at the same corner and sample.
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot | Met |
 |---|---|---|---|---|---|---|
 | codes_typical, codes: largest code error after endpoint correction (transistors) | 2 LSB | 1.21 | 0.80 | 1.74 | 1.37 | yes |
-| column_current: one column, mean over a line | 3 uA (tt) | 3.57 | (2.91) | (3.08) | (4.48) | no |
+| column_current: largest of five columns, mean over a line | 3 uA (tt) | 3.57 | (2.91) | (3.08) | (4.48) | no |
 | column_current_stretch | 1.5 uA (tt) | 3.57 | | | | stretch, no |
 | ramp_current: shared generator, mean over a line | 1000 uA (tt) | 786 | | | | yes |
 | offset: residual sigma at the pixel, 30 samples, every sample crossed | 1.0 mV | 0.77 | | | | yes |
@@ -55,6 +55,8 @@ netlists at the same corner and sample.
 | startup: settling after the supply ramp | 20 us | 7.38 | 9.16 | 10.74 | 6.16 | yes |
 | trim: span error at the chosen code | 0.5 LSB | 0.04 | 0.01 | 0.07 | 0.06 | yes |
 | boundary_decisions (own row): wrong coarse decisions, three-sigma preamp offset | 0 | 0 | 0 | 0 | 0 | yes |
+| coarse_fine_gap (own row): coarse threshold against the column's own fine threshold, pixel within 1 LSB of each boundary, three-sigma preamp offset | 0.5 LSB | 0.56 | 1.26 | 0.68 | 0.46 | no |
+| first_code_error (own row): threshold at the first fine strobe against the fine threshold | 0.5 LSB | 0.56 | 1.46 | 1.65 | 0.34 | no |
 | boundary_dnl: largest boundary step after trim, worst of 20 samples (model) | 2.5 LSB | 2.73 | 2.44 | 2.63 | 3.38 | no, 3 of 80 samples over |
 | monotonic, 20 samples (model) | 1 | 1 | 1 | 1 | 1 | yes |
 | inl_stretch: endpoint INL, steps uncorrected, worst of 20 samples (model) | 1.5 LSB | 3.03 | 3.31 | 3.40 | 3.45 | stretch, no |
@@ -67,7 +69,7 @@ netlists at the same corner and sample.
 | routing: violations after detailed routing | 0 | 0 | | | | yes |
 
 The column current at the slow and fast corners (in brackets) is printed by the channel bench
-but judged only at tt, and it is that of column 0. The offset row of `signoff/column.toml` (the
+but judged only at tt, and it is the largest of the five columns. The offset row of `signoff/column.toml` (the
 drawn column alone, 30 samples on the extracted column) gives the same 0.77 mV sigma, and its
 DRC, LVS and extraction pass. All four planted faults were caught: the ramp buffer's Miller
 capacitor at a quarter of its area by buffer_phase_margin, a string segment drawn too narrow by
@@ -86,14 +88,10 @@ buses that have just swept. The trim codes were 118, 215, 197 and 36.
 
 The agreement bench converts the same five levels on one line from reset at the model's own trim
 code (118 at tt): 4, 260, 510, 511 and 990 on the transistors against 4, 260, 511, 512 and 991 on
-the model. The control block is new in this run (one shared Gray count, a clock-gated crossing
-count and code in each column). The old and new blocks were run side by side in Icarus over 15
-lines of random and directed comparator outputs with every output compared every 0.5 ns, with no
-difference, and a channel run at tt of the new block with the previous trim target
-(`signoff sim`, outside CI) read the codes of the previous CI run (4, 260, 511, 511 and 991,
-1.73 LSB). The codes above differ from those only through the trim, which now matches the span
-to the middle of the largest and smallest held step and reads the steps in hold
-(`doc/design_review.rst`, rows 40 to 43), and through the DAC's larger sink units
+the model. These figures are those of the previous CI run (1372d3c) except the two new rows: the
+channel's trim line now skips its unread fine strobes, with the same codes, and the column's
+figure is the largest of the five (3.550 to 3.569 uA). Two latch changes that took the column to
+3.20 uA were run in CI and taken back, because the agreement row then read 2 LSB
 (`doc/design_failures.rst`).
 
 The logic's power, from OpenROAD's power report on the routed bank of 32 columns with one line
@@ -107,7 +105,12 @@ integrator loop its phase margin, and the slope still spreads 3.2% sigma over th
 the corners near the ends of the trim range. The model also shows the first code of each
 segment almost missing at tt, because the comparator's and the buses' lag come to about the head
 start of 2 counts. A level just beside a boundary that takes the lower segment reads that
-segment's end code, as the level at 512.75 does at tt. The column current of 3.57 uA at tt is
+segment's end code, as the level at 512.75 does at tt: the boundary bench puts a column's
+coarse threshold up to 1.26 LSB from its own fine threshold (ss_cold) and the first fine strobe
+up to 1.65 LSB (ss_hot), against 0.5 LSB. On nominal devices the gap is the latch's kickback
+over a run of strobes; with mismatch it is the first stage's stored offset regained after EQ.
+The auto-zero leaves about 7% of the first stage's offset unstored at ss_hot, and the offset at
+ss_hot and ss_cold (30 samples, `make offset-corners`) is 1.000 and 1.142 mV against 1.0 mV. The column current of 3.57 uA at tt is
 over the 3 uA row. Each of these is on `signoff/pending` or in `doc/design_failures.rst`.
 
 The plot below is from the channel bench's table at tt in the same CI run (extracted columns,
@@ -213,16 +216,17 @@ ngspice 45 with d_cosim and Icarus Verilog 13, xschem, Magic and KLayout, Yosys 
 OpenROAD-flow-scripts under `FLOW_HOME`, the sky130A kit under `PDK_ROOT`, Python 3 with pytest,
 and `signoff`. The plot scripts in `doc/` also need matplotlib, which CI does not install.
 
-The `.ci/run` above took 2091 s of wall time on an 8-core machine and 225 core-minutes of CPU
-(13375 s user, 113 s system), so it is over both the 30 minutes and the 180 core-minutes that
+The `.ci/run` above took 2021 s of wall time on an 8-core machine and 226 core-minutes of CPU
+(13414 s user, 123 s system), so it is over both the 30 minutes and the 180 core-minutes that
 the project holds CI to; this is on `signoff/pending` as ci_time. On two cores the same work
-would take at least 112 minutes, close to the 120 minutes after which a CI run does not land.
-The channel bench's four corners take 21 to 22 minutes of analysis each and run side by side
-from the start. The model bench's 81 runs (about 35 s of CPU each at tt), the agreement bench
+would take at least 113 minutes, close to the 120 minutes after which a CI run does not land.
+The channel bench's four corners now take 13 to 17 minutes of analysis each (the trim line's
+unread fine strobes are gated off), and the boundary bench's new threshold columns take about
+10 minutes a corner on top. The model bench's 81 runs (about 35 s of CPU each at tt), the agreement bench
 (its block runs and an 11-minute transistor line) and the flow of a 32-column bank (about 15
 minutes on two cores) come on top. signoff started the command benches (agreement, flow,
 model) about 19 minutes into the run, after the decks' runs, although the configuration lists
-the agreement and the flow right after the channel, so those two set the wall time. An earlier run of the
+the agreement and the flow right after the channel, so those two set the wall time. The previous run, of 1372d3c, took 2091 s and 225 core-minutes. An earlier run of the
 same circuits, of commit 78caee7 with two of the three planted faults of `signoff/oloramp.toml`,
 took 2016 s and 213 core-minutes, and a later one, of ad8156b (these documents, the datasheet's
 table script and its tests), took 2130 s and 226 core-minutes; both gave the same figures. A looser charge tolerance in the

@@ -170,7 +170,7 @@ in `doc/crossings.rst`.
 
 ## Results over corners and mismatch
 
-Every figure in this section is from one run, the clean-clone `.ci/run` of commit 1372d3c
+Every figure in this section is from one run, the clean-clone `.ci/run` of commit 11780da
 (2026-12-21). The two tables below were generated from that run's spec/values.csv files by
 
     python3 doc/datasheet_tables.py build/signoff/oloramp/spec/values.csv column=build/signoff/column/spec/values.csv
@@ -180,16 +180,17 @@ project row from `signoff/oloramp.toml`, and says whether a figure comes from th
 model, the schematic or the extracted column. Sampled rows give the worst sample in the corner
 table, and their worst, mean, sigma (n - 1) and the count of samples within the limit in the
 second table. A row judged on a statistic gives that statistic. The verdict on every row is
-signoff's own, in the spec/table.md of the same run: every row is met except column_current
-and boundary_dnl, which stand on `signoff/pending`, and the two stretch rows. The offset row is
+signoff's own, in the spec/table.md of the same run: every row is met except column_current,
+boundary_dnl, coarse_fine_gap and first_code_error, which stand on `signoff/pending`, and the two
+stretch rows. The offset row is
 judged at tt only, where its 30 samples run.
 
 Figures from build/signoff/oloramp/spec/values.csv (oloramp), build/signoff/column/spec/values.csv (column).
 
 | Row | Parameter | Limit | Figure from | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|---|---|
-| oloramp: `codes_typical` | Five columns, one line, largest code error after endpoint gain and offset correction | at most 2 LSB | extracted column, other blocks schematic | 1.212 | n/a | n/a | n/a |
-| oloramp: `codes` | Five columns, one line, two levels straddling a segment boundary, largest code error after endpoint gain and offset correction | at most 2 LSB | extracted column, other blocks schematic | 1.212 | 0.8003 | 1.744 | 1.369 |
+| oloramp: `codes_typical` | Five columns, one line, largest code error after endpoint gain and offset correction | at most 2 LSB | extracted column, other blocks schematic | 1.213 | n/a | n/a | n/a |
+| oloramp: `codes` | Five columns, one line, two levels straddling a segment boundary, largest code error after endpoint gain and offset correction | at most 2 LSB | extracted column, other blocks schematic | 1.213 | 0.8006 | 1.744 | 1.37 |
 | oloramp: `column_current` | Mean supply current of one column over a whole line | at most 3 uA | extracted column, other blocks schematic | 3.569 | n/a | n/a | n/a |
 | oloramp: `column_current_stretch` (stretch) | Mean supply current of one column over a whole line | at most 1.5 uA | extracted column, other blocks schematic | 3.569 | n/a | n/a | n/a |
 | oloramp: `ramp_current` | Mean supply current of the shared ramp generator over a whole line | at most 1000 uA | schematic | 786.2 | n/a | n/a | n/a |
@@ -209,6 +210,8 @@ Figures from build/signoff/oloramp/spec/values.csv (oloramp), build/signoff/colu
 | oloramp: `hold_slack` | Worst hold slack at the fast corner with a 5% derate | at least 0 ns | sky130_fd_sc_hd flow | 0.117 | n/a | n/a | n/a |
 | oloramp: `routing` | Violations left after detailed routing | at most 0 | sky130_fd_sc_hd flow | 0 | n/a | n/a | n/a |
 | oloramp: `boundary_decisions` (project row) | Coarse decisions that pick the wrong segment, pixel 3 LSB either side of each boundary, preamp offset at plus and minus three sigma | at most 0 | extracted column | 0 | 0 | 0 | 0 |
+| oloramp: `coarse_fine_gap` (project row) | Largest distance between a column's threshold at the coarse strobe that decides a boundary and its own fine threshold, pixel within 1 LSB of each boundary, preamp offset at plus and minus three sigma | at most 0.5 LSB | extracted column | 0.5645 | 1.262 | 0.6844 | 0.46 |
+| oloramp: `first_code_error` (project row) | Largest distance between a column's threshold at the first fine strobe and its own fine threshold, the error in the width of each segment's first code, same columns | at most 0.5 LSB | extracted column | 0.5575 | 1.457 | 1.649 | 0.3415 |
 | oloramp: `boundary_steps_nominal` (project row) | Largest boundary step after slope trim on nominal devices | at most 2.5 LSB | model | 0.375 | n/a | n/a | n/a |
 | column: `offset` | Residual comparator offset after auto-zero, referred to the pixel input, sigma over a fixed-seed mismatch run on the drawn and extracted column | sigma at most 1 mV | extracted column | 0.7742 (sigma of 30 samples) | no figure | no figure | no figure |
 
@@ -237,7 +240,7 @@ scale with the number of columns.
 
 | Part | Figure at tt | Source |
 |---|---|---|
-| Analog column, mean supply current over a line | 3.57 uA (6.4 uW at 1.8 V) | channel testbench, column 0, extracted column |
+| Analog column, mean supply current over a line | 3.57 uA (6.4 uW at 1.8 V) | channel testbench, largest of five columns, extracted column |
 | Control block, power per column | 2.88 uW at 10 MHz | flow testbench, routed bank of 32 columns on sky130_fd_sc_hd |
 
 The column figure is the channel testbench's column_current_ua and the logic figure the flow
@@ -250,17 +253,24 @@ logic's aim was under 1 uW a column; the clock tree's buffers take about a third
 These items stand in `signoff/pending`, and no release is cut while one does. The figures are
 from the same CI run.
 
-- Column current is 3.57 uA at tt on the extracted column against 3 uA. Of this, 1.89 uA is
-  bias and about 1.7 uA is drawn by the latch, its clock and its output buffers at the strobe
-  every count, about half of it in charging their drawn wiring. Three attempts are recorded in
-  `doc/design_failures.rst`, and a bias shared across a bank with a narrower latch is written
-  up in `doc/column_current.rst` and not built. The stretch row of 1.5 uA is not met either.
+- Column current is 3.57 uA at tt on the extracted column against 3 uA, the largest of the five
+  columns. Of this, 1.89 uA is bias and about 1.7 uA is drawn by the latch, its clock and its
+  output buffers at the strobe every count, about half of it in charging their drawn wiring.
+  Two latch changes took it to 3.20 uA and were taken back, because the agreement row failed
+  with them; the attempts are in `doc/column_current.rst` and `doc/design_failures.rst`. The
+  stretch row of 1.5 uA is not met either.
 - The largest boundary step after trim is 3.38 LSB at ff_hot, 2.73 at tt, 2.63 at ss_hot and
   2.44 at ss_cold over 20 samples each, against 2.5 LSB, with three samples of 80 over (model).
   The ramp buffers have 0.47 to 0.86 mV of offset sigma against the plan's 0.35 mV, and the
   slope spreads 3.2% sigma over the samples with the corners near the ends of the trim range.
-  Four attempts are recorded in `doc/design_failures.rst`. The stretch row on INL with the steps
+  Five attempts are recorded in `doc/design_failures.rst`. The stretch row on INL with the steps
   uncorrected (1.5 LSB) is not met either, at 3.0 to 3.4 LSB worst.
+- A column's coarse threshold sits up to 1.26 LSB (ss_cold) from its own fine threshold and its
+  first fine strobe up to 1.65 LSB (ss_hot), against 0.5 LSB, with the preamp pair at three
+  sigma (boundary testbench, extracted column). The auto-zero leaves about 7% of the first
+  stage's offset unstored at ss_hot; the offset at ss_hot and ss_cold, run outside CI, is 1.000
+  and 1.142 mV against 1.0 mV (`doc/crossings.rst`). Four tries are recorded in
+  `doc/design_failures.rst`.
 - Conversion takes 267 counts from the first coarse strobe against 264, and the segment pick
   misses its 8 counts (see the line timing above).
 - The clean-clone CI run is over its 30 minutes on 8 cores and its 180 core-minutes (figures in
@@ -273,7 +283,7 @@ from the same CI run.
 ![Transfer and DNL of the real-number model at tt on nominal devices](model_transfer_tt.png)
 
 This plot is from the real-number model at tt on nominal devices, in the clean-clone CI run of
-commit 1372d3c (the model run of the row boundary_steps_nominal, with its parameters from the
+commit 11780da (the model run of the row boundary_steps_nominal, with its parameters from the
 schematic generator and the extracted column). It is drawn by
 
     python3 doc/plot_transfer.py build/signoff/oloramp/spec/model/tt/model_sweep.txt doc/model_transfer_tt.png TITLE
@@ -295,7 +305,7 @@ boundary steps of the same run are at most 0.38 LSB. This is not repaired yet
 ![Buses, pixels and X of every column over the trim line and the judged line at tt](channel_tt.png)
 
 This plot is from the channel testbench's table at tt in the clean-clone CI run of commit
-1372d3c, with every column extracted and the ramp generator as its transistor schematic.
+11780da, with every column extracted and the ramp generator as its transistor schematic.
 
 ### Layout
 

@@ -1,15 +1,21 @@
 Oloramp input-referred noise estimate from .noise
 
 * ngspice has no periodic noise analysis, so the noise of the clocked column is estimated
-* from two small-signal states. In conversion (switches open, segment 1 selected) the noise
-* at the latch inputs is the decision noise of both gain stages and of the ramp path, with
-* the generator held. In auto-zero the noise on X and across each stage's offset storage
-* capacitors is what the opening switches sample; the two stages' samples are counted as
-* independent. Every band starts at 5.9 kHz, the corner of the double sampling between
-* auto-zero and a decision 27 us later, and each part is referred to the pixel by the
-* conversion-state gain to its node at 10 kHz. The bench source resistors of the
-* pixel and the reference are noiseless, because their noise is not the channel's. Each
-* analysis also writes its integrated noise device by device.
+* from small-signal states. In conversion (switches open) the noise at the latch inputs is the
+* decision noise of both gain stages and of the ramp path, taken with each of the four buses
+* selected, once with the generator held and once running. In auto-zero (RAMP0 selected,
+* generator held) the noise on X and across each stage's offset storage capacitors is what
+* the opening switches sample; the two stages' samples are counted as independent. Every band
+* starts at 5.9 kHz, the corner of the double sampling between auto-zero and a decision 27 us
+* later, and each part is referred to the pixel by the gain to its node at 10 kHz in the
+* decision's own state. The bench source resistors of the pixel and the reference are
+* noiseless, because their noise is not the channel's. Each analysis also writes its
+* integrated noise device by device.
+*
+* While the generator runs, the hold switch is open and TAP0 is no longer held, so the
+* string current's noise reaches the buses from the top rather than from TAP0. A bench
+* inductor from the summing node to TAP0 keeps the held operating point with RUN high and is
+* open in the band; in the held state that path is 1e15 Ohm.
 *
 * The output offset storage opens four counts after the input switch and stores most of what
 * the input switch sampled on X. Three more columns, on their own held buses and bias, measure
@@ -19,7 +25,7 @@ Oloramp input-referred noise estimate from .noise
 .include ../spice/ramp_generator.sp
 .include ../spice/bus_wires.sp
 
-.param autozero=0
+.param autozero=0 bus=1 running=0
 
 * SUPPLIES AND BIAS
 vsupply vdd 0 {vdd}
@@ -32,7 +38,16 @@ vlow low 0 0
 vhigh high 0 {vdd}
 vauto auto_source 0 {autozero*vdd}
 rauto auto_source auto 1k
-rsel high sel1 1k
+vrun run_source 0 {running*vdd}
+rrun run_source run 1k
+vselect0 select0_source 0 {vdd*(bus==0)}
+vselect1 select1_source 0 {vdd*(bus==1)}
+vselect2 select2_source 0 {vdd*(bus==2)}
+vselect3 select3_source 0 {vdd*(bus==3)}
+rselect0 select0_source sel0 1k
+rselect1 select1_source sel1 1k
+rselect2 select2_source sel2 1k
+rselect3 select3_source sel3 1k
 
 * PIXEL MODEL
 vpixel pixel_source 0 dc 1.1 ac 1
@@ -40,12 +55,16 @@ rpixel pixel_source pix 5k noisy=0
 cline pix 0 1p
 
 * GENERATOR, BUSES AND ONE COLUMN
-xramp vdd 0 ibias vref low low low low low low low high low bus0 bus1 bus2 bus3 ramp_generator
+xramp vdd 0 ibias vref low low low low low low low high run bus0 bus1 bus2 bus3 ramp_generator
 xbus0 bus0 ramp0 bus_wire
 xbus1 bus1 ramp1 bus_wire
 xbus2 bus2 ramp2 bus_wire
 xbus3 bus3 ramp3 bus_wire
-xcolumn vdd 0 ibias vref pix ramp0 ramp1 ramp2 ramp3 low sel1 low low auto auto low low cmp x rsel column
+xcolumn vdd 0 ibias vref pix ramp0 ramp1 ramp2 ramp3 sel0 sel1 sel2 sel3 auto auto low low cmp x rsel column
+
+* RUNNING INTEGRATOR
+lhold xramp.sum hold_path 1e12
+rhold hold_path xramp.tap0 {1e15-running*(1e15-1)} noisy=0
 
 * DC PATHS
 * X and the latch-side plates float in conversion; 1 GOhm without noise sets their operating
@@ -96,39 +115,46 @@ xshare_late vdd 0 share_ibias share_vref share_pix share_ramp0 share_ramp1 share
 set num_threads=1
 
 * CONVERSION
-ac lin 1 10k 10k
-let conversion_gain = mag(v(xcolumn.x2.latch_x) - v(xcolumn.x2.latch_r))
-let stage1_gain = mag(v(xcolumn.x2.out_x) - v(xcolumn.x2.out_r))
-let x_gain = mag(v(x))
-echo "conversion_gain = $&conversion_gain"
-echo "stage1_gain = $&stage1_gain"
-echo "x_gain = $&x_gain"
-noise v(xcolumn.x2.latch_x, xcolumn.x2.latch_r) vpixel dec 20 5.9k 10g 1000
-setplot noise2
-print all > decision_devices.txt
-echo "conversion_output_v = $&onoise_total"
+foreach running 0 1
+  set state = held
+  if $running = 1
+    set state = running
+  end
+  foreach bus 0 1 2 3
+    alterparam running=$running
+    alterparam bus=$bus
+    reset
+    ac lin 1 10k 10k
+    let conversion_gain = mag(v(xcolumn.x2.latch_x) - v(xcolumn.x2.latch_r))
+    let stage1_gain = mag(v(xcolumn.x2.out_x) - v(xcolumn.x2.out_r))
+    let x_gain = mag(v(x))
+    echo "conversion_gain_ramp{$bus}_{$state} = $&conversion_gain"
+    echo "stage1_gain_ramp{$bus}_{$state} = $&stage1_gain"
+    echo "x_gain_ramp{$bus}_{$state} = $&x_gain"
+    noise v(xcolumn.x2.latch_x, xcolumn.x2.latch_r) vpixel dec 20 5.9k 10g 1000
+    print all > decision_ramp{$bus}_{$state}.txt
+    echo "conversion_output_v_ramp{$bus}_{$state} = $&onoise_total"
+  end
+end
 
 * AUTO-ZERO
+alterparam running=0
+alterparam bus=0
 alterparam autozero=1
 reset
 noise v(x) vpixel dec 20 5.9k 10g 1000
-setplot noise4
 print all > x_sample_devices.txt
 echo "x_sample_v = $&onoise_total"
 noise v(xcolumn.x2.out_x, xcolumn.x2.out_r) vpixel dec 20 5.9k 10g 1000
-setplot noise6
 print all > oos_output_devices.txt
 echo "oos_output_v = $&onoise_total"
 noise v(xcolumn.x2.in_x, xcolumn.x2.in_r) vpixel dec 20 5.9k 10g 1000
-setplot noise8
 print all > oos_latch_devices.txt
 echo "oos_latch_v = $&onoise_total"
 noise v(xcolumn.x2.gain_x, xcolumn.x2.gain_r) vpixel dec 20 5.9k 10g 1000
-setplot noise10
 print all > stage2_output_devices.txt
 echo "stage2_output_v = $&onoise_total"
 noise v(xcolumn.x2.latch_x, xcolumn.x2.latch_r) vpixel dec 20 5.9k 10g 1000
-setplot noise12
 print all > stage2_latch_devices.txt
 echo "stage2_latch_v = $&onoise_total"
 

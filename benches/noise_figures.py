@@ -10,11 +10,9 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from benches import measure  # noqa: E402
 
-PARTS = (
-    "conversion_gain",
-    "stage1_gain",
-    "x_gain",
-    "conversion_output_v",
+STATES = tuple(f"ramp{bus}_{state}" for state in ("held", "running") for bus in range(4))
+STATE_PARTS = ("conversion_gain", "stage1_gain", "x_gain", "conversion_output_v")
+SAMPLED_PARTS = (
     "x_sample_v",
     "oos_output_v",
     "oos_latch_v",
@@ -22,8 +20,8 @@ PARTS = (
     "stage2_latch_v",
     "x_sample_share",
 )
-DEVICE_TABLES = {
-    "decision": "decision_devices.txt",
+PARTS = tuple(f"{part}_{state}" for state in STATES for part in STATE_PARTS) + SAMPLED_PARTS
+SAMPLED_TABLES = {
     "x_sample": "x_sample_devices.txt",
     "oos_output": "oos_output_devices.txt",
     "oos_latch": "oos_latch_devices.txt",
@@ -46,8 +44,16 @@ def parts(log_text):
                 raise measure.MeasureError(f"{name} is {word}")
     if missing := [name for name in PARTS if name not in found]:
         raise measure.MeasureError(f"the noise bench printed no {', '.join(missing)}")
-    if min(found["conversion_gain"], found["stage1_gain"], found["x_gain"]) <= 0:
+    gains = [value for name, value in found.items() if "_gain_" in name]
+    if min(gains) <= 0:
         raise measure.MeasureError("a gain of zero refers no noise to the pixel")
+    return found
+
+
+def decision_state(part, state):
+    """The parts of one decision state, with the sampled parts that its decision carries."""
+    found = {name: part[f"{name}_{state}"] for name in STATE_PARTS}
+    found.update({name: part[name] for name in SAMPLED_PARTS})
     return found
 
 
@@ -71,7 +77,7 @@ def devices(table_text):
 
 
 def scales(part):
-    """Factor from each part's output noise to noise at the pixel."""
+    """Factor from each part's output noise to noise at the pixel, in one decision state."""
     share = abs(part["x_sample_share"])
     return {
         "decision": 1 / part["conversion_gain"],
@@ -83,21 +89,40 @@ def scales(part):
     }
 
 
-def figures(log_text, tables=None):
-    part = parts(log_text)
+def state_figures(part):
+    """Input-referred noise of one decision state and its three parts, in uV."""
     conversion = part["conversion_output_v"] / part["conversion_gain"]
     sampled_x = part["x_sample_v"] / part["x_gain"] * abs(part["x_sample_share"])
     first = math.hypot(part["oos_output_v"], part["oos_latch_v"]) / part["stage1_gain"]
     second = math.hypot(part["stage2_output_v"], part["stage2_latch_v"]) / part["conversion_gain"]
     sampled_storage = math.hypot(first, second)
-    found = {
+    return {
         "conversion_noise_uv": conversion * 1e6,
         "sampled_x_noise_uv": sampled_x * 1e6,
         "sampled_storage_noise_uv": sampled_storage * 1e6,
         "input_noise_uv": math.sqrt(conversion ** 2 + sampled_x ** 2 + sampled_storage ** 2) * 1e6,
     }
-    factor = scales(part)
+
+
+def figures(log_text, tables=None):
+    """The worst decision state's noise and parts, each state's noise, and the worst state's largest devices.
+
+    tables maps "decision_STATE" and each sampled part to its device table.
+    """
+    part = parts(log_text)
+    each = {state: state_figures(decision_state(part, state)) for state in STATES}
+    worst = max(STATES, key=lambda state: each[state]["input_noise_uv"])
+    found = dict(each[worst])
+    found["worst_state_bus"] = int(worst[4])
+    found["worst_state_running"] = int(worst.endswith("running"))
+    for state in STATES:
+        found[f"input_noise_{state}_uv"] = each[state]["input_noise_uv"]
+    factor = scales(decision_state(part, worst))
     for name, table_text in (tables or {}).items():
+        if name.startswith("decision_"):
+            if name != f"decision_{worst}":
+                continue
+            name = "decision"
         largest = sorted(devices(table_text).items(), key=lambda item: -item[1])[:LISTED]
         for device, value in largest:
             found[f"{name}_{device}_uv"] = value * factor[name] * 1e6
@@ -107,8 +132,9 @@ def figures(log_text, tables=None):
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     text = (folder / "run.log").read_text(errors="replace")
+    files = {f"decision_{state}": f"decision_{state}.txt" for state in STATES} | SAMPLED_TABLES
     tables = {}
-    for name, file in DEVICE_TABLES.items():
+    for name, file in files.items():
         try:
             tables[name] = (folder / file).read_text(errors="replace")
         except OSError as error:

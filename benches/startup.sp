@@ -41,11 +41,11 @@ tran 20n 60u
 set wr_singlescale
 set wr_vecnames
 linearize v(vdd) v(ibias) v(ramp0) v(ramp1) v(ramp2) v(ramp3) v(xramp.top) v(xramp.replica)
-+ v(xramp.xsource.pbias) v(xramp.xsource.linea) v(xramp.xstring.pbias) v(xramp.xstring.cascode)
-+ v(xramp.xstring.sinkgate) v(xramp.xstring.reference) v(xramp.xbuffer0.pbias) v(xramp.xbuffer3.tail)
++ v(xramp.xsource.pbias) v(xramp.xsource.linea) v(xramp.xstring.pbias) v(xramp.xstring.tail)
++ v(xramp.xstring.mirror) v(xramp.xstring.gate) v(xramp.xstring.reference) v(xramp.xbuffer0.pbias) v(xramp.xbuffer3.tail)
 + v(xcolumn.x2.pbias) v(xcolumn.x2.nload) v(x)
 wrdata startup.dat vdd ibias ramp0 ramp1 ramp2 ramp3 xramp.top xramp.replica xramp.xsource.pbias xramp.xsource.linea
-+ xramp.xstring.pbias xramp.xstring.cascode xramp.xstring.sinkgate xramp.xstring.reference xramp.xbuffer0.pbias
++ xramp.xstring.pbias xramp.xstring.tail xramp.xstring.mirror xramp.xstring.gate xramp.xstring.reference xramp.xbuffer0.pbias
 + xramp.xbuffer3.tail xcolumn.x2.pbias xcolumn.x2.nload x
 .endc
 .end

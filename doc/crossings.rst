@@ -18,8 +18,8 @@ Ramp generator
 --------------
 
 Run: ``signoff sim benches/crossings.toml stability startup trim --corner
-ss_cold_passives_low,ff_hot_low_supply,ff_hot_passives_high -j 3``, with the ramp buffers'
-PMOS pairs at 960 um2.
+ss_cold_passives_low,ff_hot_low_supply,ff_hot_passives_high -j 3``, with the string's sink held
+at 5/8 VREF across its own resistor by a fast loop.
 
 .. list-table::
    :header-rows: 1
@@ -31,30 +31,34 @@ PMOS pairs at 960 um2.
      - ff_hot_passives_high
    * - buffer phase margin (deg)
      - at least 55
-     - 69.6
-     - 63.9
-     - 80.3
-   * - loop phase margin (deg), held integrator
+     - 69.8
+     - 64.4
+     - 80.7
+   * - loop phase margin (deg), least of the other loops
      - at least 55
-     - 56.9
-     - 58.7
-     - 78.0
+     - 56.4 (held integrator)
+     - 58.7 (held integrator)
+     - 66.5 (string sink)
+   * - string sink loop phase margin (deg)
+     - at least 55
+     - 70.1
+     - 71.1
+     - 66.5
    * - trim span error (LSB), at code
      - at most 0.5
-     - 0.03 (66)
-     - 0.17 (44)
-     - 0.01 (186)
+     - 0.05 (67)
+     - 0.09 (49)
+     - 0.10 (179)
+   * - start-up settling (us)
+     - at most 20
+     - 8.90
+     - 7.14
+     - 6.38
 
-Every loop and the trim hold at the three crossings. The held integrator has the least margin,
-56.9 degrees with slow devices and low capacitors, where its integrating capacitor is smallest
-against the output pole.
-
-The start-up bench, which holds the generator and one column, settles within 8.90 us at
-ss_cold_passives_low, 7.12 us at ff_hot_low_supply and 6.36 us at ff_hot_passives_high,
-against 20 us. These are from ``make crossings`` (``signoff sim benches/crossings.toml
-stability startup trim comparator boundary`` at the three crossings, ``--out build/crossings``)
-on the extracted column with the latch input pair at W=4 L=1 and the smaller MOS capacitors,
-which gave the same generator figures as the table above.
+Every loop, the trim and start-up hold at the three crossings. The held integrator has the least
+margin, 56.4 degrees with slow devices and low capacitors, where its integrating capacitor is
+smallest against the output pole. The start-up bench holds the generator and one column, on the
+extracted column as drawn by ``make layout``.
 
 Column
 ------

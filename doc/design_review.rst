@@ -469,3 +469,9 @@ trimmed to the middle of the largest and smallest held step.
        was not taken, and the boundary budget carries the measured 0.92 mV at ff_hot
      - ``buffer_offset`` by ``signoff sim`` at any corner (``boundary_extra_step_mv``, no row, not run in CI); ``model``
        (row ``boundary_dnl``, pending)
+   * - 45
+     - String-sink mirror noise, 574 uV on RAMP0 while the ramp runs (ff_hot); the bench decided
+       on RAMP1 held only
+     - high
+     - Bench decides on every bus, held and running; the sink holds 5/8 VREF across a segment copy
+     - ``noise``: rows ``noise``, ``noise_every_decision``

@@ -129,7 +129,7 @@ The line timing is in `doc/line_timing.rst`, the plan's review and the findings 
 |---|---|---|
 | channel | generator, five columns on 20 pF buses, pixel models (5 kOhm, 1 pF), control block in d_cosim behind transistor drivers, 10 MHz clock; one trim line at code 128, whose span against the middle of the largest and smallest held step sets the code by the DAC's law (base of 512 plus the code), then one judged line; the fine strobes of the trim line, which no figure reads, are gated off | max_error_lsb, column_current_ua (the largest of the five columns' means over the judged line, each also printed), ramp_current_ua, each code, each bus at counts 21, 27 and 32, each column's lag from bus crossing to decision, trim_code, trimmed_span_error_lsb |
 | offset | one column through the line timing, buses held, pixel rising 10 mV over 160 strobes; each strobe read 45 ns after it rises, where the control block samples it; the transient ends at the first strobe read crossed | residual_offset_mv, one mismatch sample a run |
-| noise | .noise of the generator and one column in the conversion and auto-zero states, referred to the pixel, each part also device by device; three more columns measure by transient the share of the sample on X that survives the output storage; an estimate, since ngspice has no periodic noise analysis | input_noise_uv and its parts |
+| noise | .noise of the generator and one column, referred to the pixel: the decision with each of the four buses selected, once with the generator held and once running (RUN high, the hold switch open, a bench inductor from the summing node to TAP0 keeping the held operating point), and the auto-zero state on RAMP0 with the generator held; each part also device by device; three more columns measure by transient the share of the sample on X that survives the output storage; an estimate, since ngspice has no periodic noise analysis | input_noise_uv (the worst of the eight decision states, each with the auto-zero samples), each state's figure, the worst state's parts |
 | comparator | one column after a line that left X 0.1 V past VREF, then a line whose bus crosses the pixel level at a known count (0.25 ns step) | recovery_residue_mv, lag_counts, preamp_gain and the lags of each stage; no row uses it, so CI does not run it, and `signoff sim` and `make crossings` do |
 | boundary | a command (`benches/boundary.py`) that finds the first stage's X-side input devices in the column's netlist, schematic or extracted, and runs `benches/boundary.sp` with them: twelve columns on held buses, the pixel 3 LSB either side of each boundary, those devices moved by plus and minus three sigma of the pair's offset, coarse steps of the line timing (0.5 ns step); twelve more columns in pairs, the pixel 0.75 LSB below and above each boundary with the same offsets, which stay on the bus that starts at the boundary into the fine phase, their latch input differences read 2 ns before each strobe and interpolated to zero between the pair's two levels | wrong_decisions, coarse_fine_gap_lsb (threshold at the deciding coarse strobe against the fine threshold, the mean of strobes 40 to 42), first_code_error_lsb (threshold at the first fine strobe against the same), each column's thresholds |
 | buffer_offset | the four ramp buffers with their tap and bus wiring, 20 pF buses and the columns' load, inputs at the held starts and at the top of the sweep (operating points) | each buffer's offset, boundary_extra_step_mv (the held step across the PMOS-to-NMOS boundary less the step below it); no row judges them, so CI does not run it, and `signoff sim` does |

@@ -58,7 +58,7 @@ The first line after reset returns its codes at the start of the second.
 |---|---|---|---|
 | VDD, VSS | supply | as the channel pins | supply and ground |
 | IBIAS | input | NMOS mirror gate line | bias from the channel pin |
-| VREF | input | 0.400 V | held level of RAMP0 and string reference |
+| VREF | input | 0.400 V, about 1.6 uA (1.5 to 1.9 uA over the corners) drawn by the string's divider | held level of RAMP0 and string reference |
 | TRIM0 to TRIM7 | input | CMOS | binary weights of the PMOS trim DAC, on a fixed base of 512 units |
 | RUN | input | CMOS, high runs | integrator runs while high and holds every bus at its start while low |
 | RAMP0 to RAMP3 | output | bus k from 0.40 V + k x 250 mV, 250 mV of sweep | ramp buses, each driving 20 pF of column wiring |

@@ -181,7 +181,7 @@ xcolumn4 vdd_column4 0 ibias vref pix4 ramp0 ramp1 ramp2 ramp3 sel4_0 sel4_1 sel
 
 .control
 set num_threads=1
-save v(vdd) v(az_logic) v(pix0) v(pix1) v(pix2) v(pix3) v(pix4) v(ramp0) v(ramp1) v(ramp2) v(ramp3)
+save v(vdd) v(az_logic) v(pix0) v(pix1) v(pix2) v(pix3) v(pix4) v(ramp0) v(ramp1) v(ramp2) v(ramp3) v(strobe)
 + v(cmp0) v(cmp1) v(cmp2) v(cmp3) v(cmp4)
 + v(x0) v(xcolumn0.x2.out_x) v(xcolumn0.x2.out_r) v(xcolumn0.x2.in_x) v(xcolumn0.x2.in_r) v(xcolumn0.x2.latch_x) v(xcolumn0.x2.latch_r)
 + v(x1) v(xcolumn1.x2.out_x) v(xcolumn1.x2.out_r) v(xcolumn1.x2.in_x) v(xcolumn1.x2.in_r) v(xcolumn1.x2.latch_x) v(xcolumn1.x2.latch_r)
@@ -260,6 +260,12 @@ let step1 = (max(max(held1 - held0, held2 - held1), held3 - held2) + min(min(hel
 let trimmed_span_error_lsb = abs((end1 - start1) - step1) / (step1 / 256)
 echo "trimmed_span_error_lsb = $&trimmed_span_error_lsb"
 
+* DECISION TIMING
+* at the simulator's own time points, which the table's 20 ns grid would blur
+set wr_singlescale
+set wr_vecnames
+wrdata strobes.dat vdd strobe cmp0 cmp1 cmp2 cmp3 cmp4
+
 * TABLE
 let qcolumn0 = integ(i(vcolumn0))
 let qcolumn1 = integ(i(vcolumn1))
@@ -280,8 +286,6 @@ linearize v(vdd) v(az_logic) v(pix0) v(pix1) v(pix2) v(pix3) v(pix4) v(ramp0) v(
 + v(code3_0) v(code3_1) v(code3_2) v(code3_3) v(code3_4) v(code3_5) v(code3_6) v(code3_7) v(code3_8) v(code3_9)
 + v(code4_0) v(code4_1) v(code4_2) v(code4_3) v(code4_4) v(code4_5) v(code4_6) v(code4_7) v(code4_8) v(code4_9)
 + qcolumn0 qcolumn1 qcolumn2 qcolumn3 qcolumn4 qramp
-set wr_singlescale
-set wr_vecnames
 wrdata channel.dat vdd az_logic pix0 pix1 pix2 pix3 pix4 ramp0 ramp1 ramp2 ramp3 qcolumn0 qcolumn1 qcolumn2 qcolumn3 qcolumn4 qramp
 + cmp0 cmp1 cmp2 cmp3 cmp4
 + x0 xcolumn0.x2.out_x xcolumn0.x2.out_r xcolumn0.x2.in_x xcolumn0.x2.in_r xcolumn0.x2.latch_x xcolumn0.x2.latch_r

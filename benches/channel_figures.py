@@ -122,9 +122,44 @@ def figures(table):
     return found
 
 
+def falling_edges(times, values, threshold):
+    return measure.rising_edges(times, [-value for value in values], -threshold)
+
+
+def decision_delays(table, start, following):
+    """Worst delay in ns from a strobe's rising edge to the comparator output's change, per column and over all.
+
+    Every change of a comparator output between start and following is timed from the last strobe
+    edge before it, both at half the supply.
+    """
+    times = measure.column(table, "time")
+    threshold = measure.column(table, "vdd")[-1] / 2
+    strobes = measure.rising_edges(times, measure.column(table, "strobe"), threshold)
+    found = {}
+    for index in range(COLUMNS):
+        output = measure.column(table, f"cmp{index}")
+        changes = measure.rising_edges(times, output, threshold) + falling_edges(times, output, threshold)
+        delays = []
+        for change in (time for time in changes if start <= time < following):
+            before = [edge for edge in strobes if edge <= change]
+            if not before:
+                raise measure.MeasureError(f"comparator {index} changes at {change:g} s before any strobe")
+            delays.append(change - before[-1])
+        if delays:
+            found[f"decision_delay_column{index}_ns"] = max(delays) * 1e9
+    if not found:
+        raise measure.MeasureError("no comparator output changes in the judged line")
+    found["decision_delay_ns"] = max(found.values())
+    return found
+
+
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    for name, value in figures(measure.read_table(folder / "channel.dat")).items():
+    table = measure.read_table(folder / "channel.dat")
+    found = figures(table)
+    start, _, following = judged_line(table)
+    found.update(decision_delays(measure.read_table(folder / "strobes.dat"), start, following))
+    for name, value in found.items():
         print(f"{name} = {value:.6g}")
 
 

@@ -127,7 +127,7 @@ whose comparator is unchanged since. Both miss the row's 1.0 mV.
      - at most 1.0
      - 0.774
      - 1.000
-     - 1.142
+     - at least 1.142, with one sample beyond the -5.0 mV start of the sweep
    * - range of the samples (mV)
      -
      -
@@ -141,8 +141,8 @@ whose comparator is unchanged since. Both miss the row's 1.0 mV.
 
 At ss_hot the sigma is 1.0004 mV, over the limit by 0.4 uV. At ss_cold sample 23 read crossed at
 the first fine strobe, so its offset is at or beyond the start of the sweep (-5.0 mV), and the
-sigma counts it at -5.0 mV. That strobe comes 4 counts after the fine-entry equalisation, whose
-residue is the subject of the row first_code_error. Both corners carry the auto-zero's unstored
-share of the first stage's offset (the note on auto-zero settling in
-``doc/design_failures.rst``), which the 7.5 counts from the release of EQ to AZO leave at about
-7% at ss_hot.
+sigma counts it at -5.0 mV, so 1.142 mV is a lower bound. That strobe comes 4 counts after the
+fine-entry equalisation, whose residue is the subject of the row first_code_error. Both corners
+carry the auto-zero's unstored share of the first stage's offset (the note on auto-zero settling
+in ``doc/design_failures.rst``), which the 7.5 counts from the release of EQ to AZO leave at
+about 7% at ss_hot.

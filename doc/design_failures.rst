@@ -810,8 +810,8 @@ ss_hot with the pair at plus three sigma its output moved from 46 mV at count 7.
 AZO (count 12), and settles at 69.5 mV in conversion, so its auto-zero time constant is about
 3.2 to 3.6 counts and the 7.5 counts from the release of EQ leave about 7% of its offset
 unstored. The fine thresholds of the two signs sit +1.38 and -2.13 LSB from nominal, and the
-offset bench reads 1.000 mV sigma at ss_hot and 1.142 mV at ss_cold against 1.0 mV (30 samples
-each). Five time constants would need AZO at about count 21, which the line has no room for.
+offset bench reads 1.000 mV sigma at ss_hot and at least 1.142 mV at ss_cold against 1.0 mV (30
+samples each, one ss_cold sample beyond the -5.0 mV start of the sweep). Five time constants would need AZO at about count 21, which the line has no room for.
 
 - EQ released at 1.5 instead of 4.5, so that the stage has 10.5 counts to settle, with the pixel
   returning to reset from 0.4 V over counts 1 to 3.5: the pixel's return reaches the stage

@@ -384,8 +384,8 @@ the rows above.
        ``doc/design_failures.rst`` (earlier release of EQ, smaller storage capacitors), neither
        taken; the fix needs a lighter load on the first stage while AZO is closed
      - ``offset`` at tt in CI (row ``offset``); ``make offset-corners`` at ss_hot and ss_cold,
-       30 samples each, recorded in ``doc/crossings.rst`` (1.000 and 1.142 mV, both over 1.0
-       mV, one ss_cold sample crossing at the first fine strobe)
+       30 samples each, recorded in ``doc/crossings.rst`` (1.000 mV and at least 1.142 mV,
+       both over 1.0 mV, with one ss_cold sample beyond the -5.0 mV start of the sweep)
    * - 38
      - About 26 flip-flops a column clocked every count draw about 12 uW, twice the analog
        column, and no figure reported it
@@ -475,3 +475,9 @@ trimmed to the middle of the largest and smallest held step.
      - high
      - Bench decides on every bus, held and running; the sink holds 5/8 VREF across a segment copy
      - ``noise``: rows ``noise``, ``noise_every_decision``
+   * - 46
+     - The constraints gave the comparators 20 ns, but CMP followed its strobe by up to 42.6 ns at
+       ss_cold, so the reported setup slack was 27 ns too high
+     - medium
+     - The channel bench prints the worst strobe-to-CMP delay; the SDC takes it from the worst corner
+     - ``channel`` (``decision_delay_ns``); ``flow`` (row ``setup_slack``)

@@ -179,3 +179,58 @@ def test_a_missing_column_fails():
         del table[name]
         with pytest.raises(measure.MeasureError, match="no column"):
             channel_figures.figures(table)
+
+
+def strobe_table(delays, strobe_counts=(21, 27, 40), step=0.5e-9, supply=1.8, late=None):
+    """Strobes at the given counts of one line and each comparator flipping at the strobe of counts[i % 3] plus delays[i] ns.
+
+    late adds a change of comparator 0 at that time in s, outside any pairing with a strobe.
+    """
+    times = [n * step for n in range(int(60 * PERIOD / step) + 1)]
+    table = {"time": times, "vdd": [supply] * len(times), "strobe": []}
+    for time in times:
+        within = (time % PERIOD) / PERIOD
+        count = int(time // PERIOD)
+        table["strobe"].append(supply if count in strobe_counts and 0.01 <= within < 0.5 else 0.0)
+    edges = [(count + 0.01) * PERIOD for count in strobe_counts]
+    for index, delay in enumerate(delays):
+        flip = edges[index % len(edges)] + delay * 1e-9
+        table[f"cmp{index}"] = [supply if time >= flip and (late is None or index or time < late) else 0.0 for time in times]
+    return table
+
+
+def test_decision_delay_is_timed_from_the_last_strobe_edge():
+    found = channel_figures.decision_delays(strobe_table([12, 40, 5, 7, 9]), 0, 60 * PERIOD)
+    assert found["decision_delay_column0_ns"] == pytest.approx(12, abs=0.6)
+    assert found["decision_delay_column1_ns"] == pytest.approx(40, abs=0.6)
+    assert found["decision_delay_ns"] == pytest.approx(40, abs=0.6)
+
+
+def test_the_worst_decision_delay_wins_in_either_order():
+    for delays in ([43, 6, 6, 6, 6], [6, 6, 6, 6, 43]):
+        assert channel_figures.decision_delays(strobe_table(delays), 0, 60 * PERIOD)["decision_delay_ns"] == pytest.approx(43, abs=0.6)
+
+
+def test_a_falling_output_is_timed_too():
+    table = strobe_table([5, 5, 5, 5, 5], late=45.3 * PERIOD)
+    found = channel_figures.decision_delays(table, 0, 60 * PERIOD)
+    assert found["decision_delay_column0_ns"] == pytest.approx((45.3 - 40.01) * 100, abs=0.6)
+
+
+def test_changes_outside_the_judged_line_are_left_out():
+    found = channel_figures.decision_delays(strobe_table([12, 40, 5, 7, 9]), 25 * PERIOD, 60 * PERIOD)
+    assert "decision_delay_column0_ns" not in found
+    assert found["decision_delay_ns"] == pytest.approx(40, abs=0.6)
+
+
+def test_a_change_before_any_strobe_or_no_change_fails():
+    table = strobe_table([5, 5, 5, 5, 5])
+    table["cmp2"] = [1.8 if time >= 3 * PERIOD else 0.0 for time in table["time"]]
+    with pytest.raises(measure.MeasureError, match="before any strobe"):
+        channel_figures.decision_delays(table, 0, 60 * PERIOD)
+    with pytest.raises(measure.MeasureError, match="no comparator output"):
+        channel_figures.decision_delays(strobe_table([5, 5, 5, 5, 5]), 50 * PERIOD, 60 * PERIOD)
+    table = strobe_table([5, 5, 5, 5, 5])
+    del table["cmp4"]
+    with pytest.raises(measure.MeasureError, match="cmp4"):
+        channel_figures.decision_delays(table, 0, 60 * PERIOD)

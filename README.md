@@ -102,16 +102,17 @@ takes about a third of it (`doc/design_failures.rst`).
 The largest boundary step stays over its row on three samples of 80. The ramp buffers have 0.47
 to 0.86 mV of offset sigma against the plan's 0.35 mV, resizing them for it cost the held
 integrator loop its phase margin, and the slope still spreads 3.2% sigma over the samples with
-the corners near the ends of the trim range. The model also shows the first code of each
-segment almost missing at tt, because the comparator's and the buses' lag come to about the head
-start of 2 counts. A level just beside a boundary that takes the lower segment reads that
-segment's end code, as the level at 512.75 does at tt: the boundary bench puts a column's
-coarse threshold up to 1.26 LSB from its own fine threshold (ss_cold) and the first fine strobe
-up to 1.65 LSB (ss_hot), against 0.5 LSB. On nominal devices the gap is the latch's kickback
-over a run of strobes; with mismatch it is the first stage's stored offset regained after EQ.
-The auto-zero leaves about 7% of the first stage's offset unstored at ss_hot, and the offset at
-ss_hot and ss_cold (30 samples, `make offset-corners`) is 1.000 and 1.142 mV against 1.0 mV. The column current of 3.57 uA at tt is
-over the 3 uA row. Each of these is on `signoff/pending` or in `doc/design_failures.rst`.
+the corners near the ends of the trim range. The model also shows the first code of each segment
+almost missing at tt, because the comparator's and the buses' lag come to about the head start
+of 2 counts. A level just beside a boundary that takes the lower segment reads that segment's
+end code, as the level at 512.75 does at tt: the boundary bench puts a column's coarse threshold
+up to 1.26 LSB from its own fine threshold (ss_cold) and the first fine strobe up to 1.65 LSB
+(ss_hot), against 0.5 LSB. On nominal devices the gap is the latch's kickback over a run of
+strobes; with mismatch it is the first stage's stored offset regained after EQ. The auto-zero
+leaves about 7% of the first stage's offset unstored at ss_hot, and the offset at ss_hot and
+ss_cold (30 samples, `make offset-corners`) is 1.000 mV and at least 1.142 mV against 1.0 mV,
+with one ss_cold sample beyond the -5.0 mV start of the sweep. The column current of 3.57 uA at
+tt is over the 3 uA row. Each of these is on `signoff/pending` or in `doc/design_failures.rst`.
 
 The plot below is from the channel bench's table at tt in the same CI run (extracted columns,
 schematic ramp generator), drawn by `python3 doc/plot_channel.py CHANNEL_DAT doc/channel_tt.png
@@ -127,7 +128,7 @@ The line timing is in `doc/line_timing.rst`, the plan's review and the findings 
 
 | Bench | What it runs | Figures |
 |---|---|---|
-| channel | generator, five columns on 20 pF buses, pixel models (5 kOhm, 1 pF), control block in d_cosim behind transistor drivers, 10 MHz clock; one trim line at code 128, whose span against the middle of the largest and smallest held step sets the code by the DAC's law (base of 512 plus the code), then one judged line; the fine strobes of the trim line, which no figure reads, are gated off | max_error_lsb, column_current_ua (the largest of the five columns' means over the judged line, each also printed), ramp_current_ua, each code, each bus at counts 21, 27 and 32, each column's lag from bus crossing to decision, trim_code, trimmed_span_error_lsb |
+| channel | generator, five columns on 20 pF buses, pixel models (5 kOhm, 1 pF), control block in d_cosim behind transistor drivers, 10 MHz clock; one trim line at code 128, whose span against the middle of the largest and smallest held step sets the code by the DAC's law (base of 512 plus the code), then one judged line; the fine strobes of the trim line, which no figure reads, are gated off | max_error_lsb, column_current_ua (the largest of the five columns' means over the judged line, each also printed), ramp_current_ua, each code, each bus at counts 21, 27 and 32, each column's lag from bus crossing to decision, decision_delay_ns (the latest comparator output after its strobe edge on the judged line, from the simulator's own time points, and each column's), trim_code, trimmed_span_error_lsb |
 | offset | one column through the line timing, buses held, pixel rising 10 mV over 160 strobes; each strobe read 45 ns after it rises, where the control block samples it; the transient ends at the first strobe read crossed | residual_offset_mv, one mismatch sample a run |
 | noise | .noise of the generator and one column, referred to the pixel: the decision with each of the four buses selected, once with the generator held and once running (RUN high, the hold switch open, a bench inductor from the summing node to TAP0 keeping the held operating point), and the auto-zero state on RAMP0 with the generator held; each part also device by device; three more columns measure by transient the share of the sample on X that survives the output storage; an estimate, since ngspice has no periodic noise analysis | input_noise_uv (the worst of the eight decision states, each with the auto-zero samples), each state's figure, the worst state's parts |
 | comparator | one column after a line that left X 0.1 V past VREF, then a line whose bus crosses the pixel level at a known count (0.25 ns step) | recovery_residue_mv, lag_counts, preamp_gain and the lags of each stage; no row uses it, so CI does not run it, and `signoff sim` and `make crossings` do |

@@ -44,7 +44,7 @@ below its reset level.
 | VSS | supply | 0 V | ground and substrate |
 | IBIAS | input, current | 4 uA sunk into the pin in every testbench | bias reference, taken by an NMOS diode in ramp_source and mirrored by the generator and every column |
 | VREF | input | 0.400 V | auto-zero level of X, held start of RAMP0 and reference of the string current, so the full scale tracks it |
-| TRIM[7:0] | input | CMOS, static | ramp slope trim code, binary with TRIM7 the MSB, picked by the slope testbench at each corner |
+| TRIM[7:0] | input | CMOS, static | ramp slope trim code, binary with TRIM7 the MSB, picked by the slope testbench at the operating supply and temperature and picked again when either moves; a code held from 27 C and 1.8 V fails the codes row at ss_cold |
 | CLK | input | CMOS, 10 MHz | count clock, one count a period |
 | RST_N | input | CMOS, active low, asynchronous | resets the control block, and the first rising CLK edge after release starts count 0 of line 0 |
 | PIX*n* | input, one a column | reset level, then up to 1.0 V below it (1.4 V reset in the testbenches) | pixel column line, a source follower with its own output impedance (5 kOhm on 1 pF in the testbenches) |
@@ -269,7 +269,8 @@ from the same CI run.
   first fine strobe up to 1.65 LSB (ss_hot), against 0.5 LSB, with the preamp pair at three
   sigma (boundary testbench, extracted column). The auto-zero leaves about 7% of the first
   stage's offset unstored at ss_hot; the offset at ss_hot and ss_cold, run outside CI, is 1.000
-  and 1.142 mV against 1.0 mV (`doc/crossings.rst`). Four tries are recorded in
+  mV and at least 1.142 mV against 1.0 mV, with one ss_cold sample beyond the -5.0 mV start
+  of the sweep (`doc/crossings.rst`). Four tries are recorded in
   `doc/design_failures.rst`.
 - Conversion takes 267 counts from the first coarse strobe against 264, and the segment pick
   misses its 8 counts (see the line timing above).

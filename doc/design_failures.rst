@@ -976,3 +976,16 @@ the buffers' draws follow the string's in the netlist: 11 of 80 samples now pass
 row boundary_dnl against 3 of 80 before, and ss_cold, where all 20 were within it, has 2 over
 (3.28 LSB). Over 60 samples at tt, 4 are over both before and after the change (worst 3.25 and
 3.55 LSB, mean 1.23 and 1.47 LSB). The row stays pending on the buffers' offsets.
+
+Comparator delay in the timing constraints
+------------------------------------------
+
+*Runs: ``signoff sim signoff/oloramp.toml channel`` at the four corners and the clean-clone CI run
+of 84fbe85.*
+
+The constraints gave the comparator outputs 20 ns after the strobe edge, a figure that no bench
+had measured. At ss_cold they come up to 34.5 ns after it, so the reported setup slack of 27.44
+ns was too high. The channel bench now times every
+comparator change of its judged line from the strobe edge before it, at the simulator's own time
+points, and the constraints take 35 ns from the worst corner (34.5 ns at ss_cold). The flow then
+gives 11.58 ns of setup slack.

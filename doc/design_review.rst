@@ -476,8 +476,8 @@ trimmed to the middle of the largest and smallest held step.
      - Bench decides on every bus, held and running; the sink holds 5/8 VREF across a segment copy
      - ``noise``: rows ``noise``, ``noise_every_decision``
    * - 46
-     - The constraints gave the comparators 20 ns, but CMP followed its strobe by up to 42.6 ns at
-       ss_cold, so the reported setup slack was 27 ns too high
+     - The constraints gave the comparators 20 ns, but CMP follows its strobe by up to 34.5 ns at
+       ss_cold, so the reported setup slack was too high
      - medium
      - The channel bench prints the worst strobe-to-CMP delay; the SDC takes it from the worst corner
      - ``channel`` (``decision_delay_ns``); ``flow`` (row ``setup_slack``)

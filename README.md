@@ -31,8 +31,8 @@ specification's 264 (see `doc/line_timing.rst`). The datasheet is `doc/datasheet
 
 ## Results
 
-Every figure below comes from one run, the `.ci/run` of commit 11780da on a clean clone with
-an empty HOME and `../shared` beside it read-only (2026-12-21). It runs `signoff run` on
+Every figure below comes from one run, the `.ci/run` of commit 84fbe85 on a clean clone with
+an empty HOME and `../shared` beside it read-only (2026-12-22). It runs `signoff run` on
 `signoff/column.toml`, which ended `SIGNOFF PASS`, and on `signoff/oloramp.toml` at the four
 corners of the specification (tt 1.80 V 27 C, ss_cold 1.62 V -20 C, ss_hot 1.62 V 85 C, ff_hot
 1.98 V 85 C), which ended `SIGNOFF OPEN` with every failure on `signoff/pending`. Every column in
@@ -44,28 +44,28 @@ netlists at the same corner and sample.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot | Met |
 |---|---|---|---|---|---|---|
-| codes_typical, codes: largest code error after endpoint correction (transistors) | 2 LSB | 1.21 | 0.80 | 1.74 | 1.37 | yes |
-| column_current: largest of five columns, mean over a line | 3 uA (tt) | 3.57 | (2.91) | (3.08) | (4.48) | no |
+| codes_typical, codes: largest code error after endpoint correction (transistors) | 2 LSB | 0.56 | 0.82 | 0.83 | 1.30 | yes |
+| column_current: largest of five columns, mean over a line | 3 uA (tt) | 3.57 | (2.91) | (3.08) | (4.52) | no |
 | column_current_stretch | 1.5 uA (tt) | 3.57 | | | | stretch, no |
-| ramp_current: shared generator, mean over a line | 1000 uA (tt) | 786 | | | | yes |
+| ramp_current: shared generator, mean over a line | 1000 uA (tt) | 820 | | | | yes |
 | offset: residual sigma at the pixel, 30 samples, every sample crossed | 1.0 mV | 0.77 | | | | yes |
-| noise: input-referred estimate at 85 C | 450 uV | 388.3 | 366.0 | 366.0 | 426.2 | yes |
-| buffer_phase_margin | 55 deg | 75.9 | 78.1 | 81.2 | 64.8 | yes |
-| loop_phase_margin | 55 deg | 71.1 | 75.7 | 76.8 | 60.7 | yes |
-| startup: settling after the supply ramp | 20 us | 7.38 | 9.16 | 10.74 | 6.16 | yes |
-| trim: span error at the chosen code | 0.5 LSB | 0.04 | 0.01 | 0.07 | 0.06 | yes |
+| noise, noise_every_decision (own row): input-referred estimate at 85 C, worst of the decisions on each bus with the generator held and running | 450 uV | 381.0 | 356.2 | 356.2 | 419.8 | yes |
+| buffer_phase_margin | 55 deg | 76.4 | 78.2 | 81.5 | 65.4 | yes |
+| loop_phase_margin | 55 deg | 67.1 | 66.9 | 67.1 | 61.2 | yes |
+| startup: settling after the supply ramp | 20 us | 7.38 | 9.18 | 10.76 | 6.18 | yes |
+| trim: span error at the chosen code | 0.5 LSB | 0.07 | 0.07 | 0.12 | 0.19 | yes |
 | boundary_decisions (own row): wrong coarse decisions, three-sigma preamp offset | 0 | 0 | 0 | 0 | 0 | yes |
 | coarse_fine_gap (own row): coarse threshold against the column's own fine threshold, pixel within 1 LSB of each boundary, three-sigma preamp offset | 0.5 LSB | 0.56 | 1.26 | 0.68 | 0.46 | no |
 | first_code_error (own row): threshold at the first fine strobe against the fine threshold | 0.5 LSB | 0.56 | 1.46 | 1.65 | 0.34 | no |
-| boundary_dnl: largest boundary step after trim, worst of 20 samples (model) | 2.5 LSB | 2.73 | 2.44 | 2.63 | 3.38 | no, 3 of 80 samples over |
+| boundary_dnl: largest boundary step after trim, worst of 20 samples (model) | 2.5 LSB | 3.55 | 3.28 | 3.28 | 3.52 | no, 11 of 80 samples over |
 | monotonic, 20 samples (model) | 1 | 1 | 1 | 1 | 1 | yes |
-| inl_stretch: endpoint INL, steps uncorrected, worst of 20 samples (model) | 1.5 LSB | 3.03 | 3.31 | 3.40 | 3.45 | stretch, no |
-| boundary_steps_nominal (own row): nominal devices (model) | 2.5 LSB | 0.38 | | | | yes |
+| inl_stretch: endpoint INL, steps uncorrected, worst of 20 samples (model) | 1.5 LSB | 3.59 | 3.76 | 3.31 | 4.03 | stretch, no |
+| boundary_steps_nominal (own row): nominal devices (model) | 2.5 LSB | 0.41 | | | | yes |
 | agreement: model against transistors, five levels | 1 LSB (tt) | 1 | | | | yes |
 | logic_bench: failures of the self-checking bench (Icarus) | 0 | 0 | | | | yes |
 | logic_reset: unknown outputs after reset (Icarus) | 0 | 0 | | | | yes |
-| setup_slack: slow corner, 5% derate (sky130_fd_sc_hd) | 0 ns | 27.44 | | | | yes |
-| hold_slack: fast corner, 5% derate | 0 ns | 0.117 | | | | yes |
+| setup_slack: slow corner, 5% derate (sky130_fd_sc_hd) | 0 ns | 11.58 | | | | yes |
+| hold_slack: fast corner, 5% derate | 0 ns | 0.123 | | | | yes |
 | routing: violations after detailed routing | 0 | 0 | | | | yes |
 
 The column current at the slow and fast corners (in brackets) is printed by the channel bench
@@ -77,42 +77,51 @@ boundary_steps_nominal, Gray crossing counts left unconverted by logic_bench, an
 of the column's load bias line by LVS.
 
 Codes of the five columns on the judged line, which follows the trim line, so it starts from
-buses that have just swept. The trim codes were 118, 215, 197 and 36.
+buses that have just swept. The trim codes were 120, 220, 200 and 34.
 
 | Level (LSB) | 3.5 | 259.5 | 511.25 | 512.75 | 991.5 |
 |---|---|---|---|---|---|
-| tt | 4 | 260 | 510 | 511 | 990 |
-| ss_cold | 4 | 261 | 513 | 514 | 995 |
-| ss_hot | 5 | 261 | 511 | 513 | 993 |
-| ff_hot | 3 | 258 | 508 | 509 | 983 |
+| tt | 4 | 259 | 509 | 510 | 986 |
+| ss_cold | 4 | 259 | 510 | 511 | 987 |
+| ss_hot | 5 | 259 | 511 | 511 | 988 |
+| ff_hot | 3 | 259 | 509 | 510 | 986 |
+
+The string's step is 251.2 to 251.4 mV, so the four steps span 1005 mV and the levels at 511.25
+and 512.75 LSB both convert in segment 1 at every corner. With the step at 250 mV they fall
+beside the 512 boundary, where the column's coarse threshold lies above its fine threshold and
+the lag passes the head start at ss_hot, and the codes row then read 2.24 LSB at tt and 2.26 at
+ss_hot in `signoff sim` runs of the channel bench (`doc/design_failures.rst`). The boundary itself is judged by the boundary bench's rows
+coarse_fine_gap and first_code_error, both pending.
+
+The comparator outputs follow their strobe edge by at most 9.2 ns at tt, 34.5 ns at ss_cold, 15.4
+ns at ss_hot and 4.9 ns at ff_hot on the judged line (`decision_delay_ns`). The control block
+samples them half a count (50 ns) after the strobe, and its constraints take 35 ns, which leaves
+the setup slack above.
 
 The agreement bench converts the same five levels on one line from reset at the model's own trim
-code (118 at tt): 4, 260, 510, 511 and 990 on the transistors against 4, 260, 511, 512 and 991 on
-the model. These figures are those of the previous CI run (1372d3c) except the two new rows: the
-channel's trim line now skips its unread fine strobes, with the same codes, and the column's
-figure is the largest of the five (3.550 to 3.569 uA). Two latch changes that took the column to
-3.20 uA were run in CI and taken back, because the agreement row then read 2 LSB
-(`doc/design_failures.rst`).
+code (120 at tt): 4, 259, 509, 511 and 986 on the transistors against 4, 259, 509, 510 and 986 on
+the model.
 
 The logic's power, from OpenROAD's power report on the routed bank of 32 columns with one line
 of the logic bench's switching activity, is 2.88 uW a column at 10 MHz (92 uW for the bank),
 beside 3.57 uA (6.4 uW) of analog current in the column. The aim was under 1 uW; the clock tree
 takes about a third of it (`doc/design_failures.rst`).
 
-The largest boundary step stays over its row on three samples of 80. The ramp buffers have 0.47
-to 0.86 mV of offset sigma against the plan's 0.35 mV, resizing them for it cost the held
-integrator loop its phase margin, and the slope still spreads 3.2% sigma over the samples with
-the corners near the ends of the trim range. The model also shows the first code of each segment
+The largest boundary step stays over its row on 11 samples of 80. These are new draws since the
+string changed (over 60 samples at tt, 4 are over both before and after the change). The ramp
+buffers have 0.47 to 0.86 mV of offset sigma against the plan's 0.35 mV, resizing them for it
+cost the held integrator loop its phase margin, and the slope spreads over the samples with the
+corners near the ends of the trim range. The model also shows the first code of each segment
 almost missing at tt, because the comparator's and the buses' lag come to about the head start
 of 2 counts. A level just beside a boundary that takes the lower segment reads that segment's
-end code, as the level at 512.75 does at tt: the boundary bench puts a column's coarse threshold
-up to 1.26 LSB from its own fine threshold (ss_cold) and the first fine strobe up to 1.65 LSB
-(ss_hot), against 0.5 LSB. On nominal devices the gap is the latch's kickback over a run of
-strobes; with mismatch it is the first stage's stored offset regained after EQ. The auto-zero
-leaves about 7% of the first stage's offset unstored at ss_hot, and the offset at ss_hot and
-ss_cold (30 samples, `make offset-corners`) is 1.000 mV and at least 1.142 mV against 1.0 mV,
-with one ss_cold sample beyond the -5.0 mV start of the sweep. The column current of 3.57 uA at
-tt is over the 3 uA row. Each of these is on `signoff/pending` or in `doc/design_failures.rst`.
+end code: the boundary bench puts a column's coarse threshold up to 1.26 LSB from its own fine
+threshold (ss_cold) and the first fine strobe up to 1.65 LSB (ss_hot), against 0.5 LSB. On
+nominal devices the gap is the latch's kickback over a run of strobes; with mismatch it is the
+first stage's stored offset regained after EQ. The auto-zero leaves about 7% of the first
+stage's offset unstored at ss_hot, and the offset at ss_hot and ss_cold (30 samples, `make
+offset-corners`) is 1.000 mV and at least 1.142 mV against 1.0 mV, with one ss_cold sample
+beyond the -5.0 mV start of the sweep. The column current of 3.57 uA at tt is over the 3 uA row.
+Each of these is on `signoff/pending` or in `doc/design_failures.rst`.
 
 The plot below is from the channel bench's table at tt in the same CI run (extracted columns,
 schematic ramp generator), drawn by `python3 doc/plot_channel.py CHANNEL_DAT doc/channel_tt.png
@@ -217,19 +226,14 @@ ngspice 45 with d_cosim and Icarus Verilog 13, xschem, Magic and KLayout, Yosys 
 OpenROAD-flow-scripts under `FLOW_HOME`, the sky130A kit under `PDK_ROOT`, Python 3 with pytest,
 and `signoff`. The plot scripts in `doc/` also need matplotlib, which CI does not install.
 
-The `.ci/run` above took 2021 s of wall time on an 8-core machine and 226 core-minutes of CPU
-(13414 s user, 123 s system), so it is over both the 30 minutes and the 180 core-minutes that
+The `.ci/run` above took 2266 s of wall time on an 8-core machine and 268 core-minutes of CPU
+(15926 s user, 169 s system), so it is over both the 30 minutes and the 180 core-minutes that
 the project holds CI to; this is on `signoff/pending` as ci_time. On two cores the same work
-would take at least 113 minutes, close to the 120 minutes after which a CI run does not land.
-The channel bench's four corners now take 13 to 17 minutes of analysis each (the trim line's
-unread fine strobes are gated off), and the boundary bench's new threshold columns take about
-10 minutes a corner on top. The model bench's 81 runs (about 35 s of CPU each at tt), the agreement bench
-(its block runs and an 11-minute transistor line) and the flow of a 32-column bank (about 15
-minutes on two cores) come on top. signoff started the command benches (agreement, flow,
-model) about 19 minutes into the run, after the decks' runs, although the configuration lists
-the agreement and the flow right after the channel, so those two set the wall time. The previous run, of 1372d3c, took 2091 s and 225 core-minutes. An earlier run of the
-same circuits, of commit 78caee7 with two of the three planted faults of `signoff/oloramp.toml`,
-took 2016 s and 213 core-minutes, and a later one, of ad8156b (these documents, the datasheet's
-table script and its tests), took 2130 s and 226 core-minutes; both gave the same figures. A looser charge tolerance in the
-channel bench took a third off its time but moved its codes by up to 2 LSB, so it was not taken;
-the attempts are in `doc/design_failures.rst`.
+would take at least 134 minutes, over the 120 minutes after which a CI run does not land. The
+channel bench's four corners took 19 to 20 minutes of analysis each with every core busy (13 to
+17 minutes in the run of 11780da), and the boundary bench's threshold columns take about 10
+minutes a corner on top. The model bench's 81 runs, the agreement bench (its block runs and a
+transistor line) and the flow of a 32-column bank come on top, and the noise bench now runs
+eight decision states a corner. The previous run, of 11780da, took 2021 s and 226 core-minutes.
+A looser charge tolerance in the channel bench took a third off its time but moved its codes by
+up to 2 LSB, so it was not taken; the attempts are in `doc/design_failures.rst`.

@@ -981,7 +981,7 @@ Comparator delay in the timing constraints
 ------------------------------------------
 
 *Runs: ``signoff sim signoff/oloramp.toml channel`` at the four corners and the clean-clone CI run
-of 84fbe85.*
+of 84fbe85 (extracted columns, schematic generator).*
 
 The constraints gave the comparator outputs 20 ns after the strobe edge, a figure that no bench
 had measured. At ss_cold they come up to 34.5 ns after it, so the reported setup slack of 27.44

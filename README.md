@@ -86,11 +86,12 @@ buses that have just swept. The trim codes were 120, 220, 200 and 34.
 | ss_hot | 5 | 259 | 511 | 511 | 988 |
 | ff_hot | 3 | 259 | 509 | 510 | 986 |
 
-The string's step is 251.2 to 251.4 mV, so the four steps span 1005 mV and the levels at 511.25
-and 512.75 LSB both convert in segment 1 at every corner. With the step at 250 mV they fall
-beside the 512 boundary, where the column's coarse threshold lies above its fine threshold and
-the lag passes the head start at ss_hot, and the codes row then read 2.24 LSB at tt and 2.26 at
-ss_hot in `signoff sim` runs of the channel bench (`doc/design_failures.rst`). The boundary itself is judged by the boundary bench's rows
+The string's step is 251.2 to 251.4 mV (the held buses at count 21 of the judged line), so the
+four steps span 1005 mV and the levels at 511.25 and 512.75 LSB both convert in segment 1 at
+every corner. With the step at 250 mV they fall beside the 512 boundary, where the column's
+coarse threshold lies above its fine threshold and the lag passes the head start at ss_hot, and
+the codes row then read 2.24 LSB at tt and 2.26 at ss_hot in `signoff sim` runs of the channel
+bench (`doc/design_failures.rst`). The boundary itself is judged by the boundary bench's rows
 coarse_fine_gap and first_code_error, both pending.
 
 The comparator outputs follow their strobe edge by at most 9.2 ns at tt, 34.5 ns at ss_cold, 15.4

@@ -116,8 +116,8 @@ that the stability testbench can open every loop at a gate.
 
 Strobes come at rising clock edges, and each decision is sampled at the falling edge half a
 count later, where the mux also switches. EQ changes on both edges. Lines follow each other
-with no gap. In the channel testbench's judged line the comparator outputs follow their strobe
-edge by at most 9.2 ns at tt, 34.5 ns at ss_cold, 15.4 ns at ss_hot and 4.9 ns at ff_hot. The
+with no gap. In the channel testbench's judged line (extracted columns, schematic generator) the comparator
+outputs follow their strobe edge by at most 9.2 ns at tt, 34.5 ns at ss_cold, 15.4 ns at ss_hot and 4.9 ns at ff_hot. The
 control block's constraints take 35 ns for them, and the flow then gives 11.58 ns of setup
 slack at the slow corner with a 5% derate (both from the CI run of 84fbe85). A level nearer a
 comparator's threshold decides later than these, into the rest of the half count.

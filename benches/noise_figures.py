@@ -113,8 +113,9 @@ def figures(log_text, tables=None):
     each = {state: state_figures(decision_state(part, state)) for state in STATES}
     worst = max(STATES, key=lambda state: each[state]["input_noise_uv"])
     found = dict(each[worst])
-    found["worst_state_bus"] = int(worst[4])
-    found["worst_state_running"] = int(worst.endswith("running"))
+    bus, state = worst.removeprefix("ramp").split("_")
+    found["worst_state_bus"] = int(bus)
+    found["worst_state_running"] = int(state == "running")
     for state in STATES:
         found[f"input_noise_{state}_uv"] = each[state]["input_noise_uv"]
     factor = scales(decision_state(part, worst))

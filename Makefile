@@ -51,9 +51,9 @@ line: all
 	signoff sim signoff/oloramp.toml channel --corner tt --out build/line
 	@grep '^code_line1_' build/line/spec/channel/tt/post.log
 
-# the same line on the real-number model, for any levels in LSB below reset (LEVELS="3.5 259.5");
+# the same line on the real-number model, for any levels in LSB below reset (LEVELS="4.5 513.75");
 # its parameters come from one model bench run at tt, kept in build/line-model
-LEVELS ?= 3.5 259.5 511.25 512.75 991.5
+LEVELS ?= 4.5 511.25 512.75 513.75 1015.5
 MODEL_PARAMETERS := build/line-model/spec/model/tt/model_parameters.txt
 .PHONY: line-model
 line-model: $(MODEL_PARAMETERS)

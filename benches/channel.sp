@@ -14,9 +14,12 @@ Oloramp channel, five columns converting one judged line after a trim line
 * the KLU solver takes about half the solve time of the default one in these transients
 .option klu
 
+* LEVELS
+* in LSB below reset, one LSB being the step that the string draws (5/8 of VREF) over 256; two
+* levels straddle the 512 boundary by 0.75 LSB and one sits 1.75 LSB above it
 .param period=100n edge=2n lsb={0.25/256}
 .param reset_level=1.4 step_edge={2*period} return_edge={3*period}
-.param level0=3.5 level1=259.5 level2=511.25 level3=512.75 level4=991.5
+.param level0=4.5 level1=511.25 level2=512.75 level3=513.75 level4=1015.5
 
 * SUPPLIES AND BIAS
 vsupply vdd 0 {vdd}
@@ -219,7 +222,7 @@ stop when time > $&halt
 tran 20n 58.4u 0 50n
 let from = first + 31 * period
 let to = from + 256 * period
-let held = first + 29 * period
+let held = first + 28.75 * period
 meas tran vdd_level find v(vdd) at=$&held
 meas tran start0 find v(ramp0) at=$&from
 meas tran end0 find v(ramp0) at=$&to
@@ -249,7 +252,7 @@ resume
 echo "trim_code = $&code1"
 let from = first + line + 31 * period
 let to = from + 256 * period
-let held = first + line + 29 * period
+let held = first + line + 28.75 * period
 meas tran start1 find v(ramp0) at=$&from
 meas tran end1 find v(ramp0) at=$&to
 meas tran held0 find v(ramp0) at=$&held

@@ -22,7 +22,9 @@ STROBE_SHARE = 0.25  # bus levels are read a quarter count after a strobe edge
 FINE_SELECT = 27.5  # mux to the segment, sampled on the falling edge after the second strobe
 WINDOW_START = 32
 WINDOW_COUNTS = 256
-HEAD_START = 2.0  # counts by which the ramp leads the window
+# The ramp leads the window by 3 counts, one count more than the lag it is set for, so that the
+# first and last codes of a segment are one LSB wide.
+DESIGN_LAG = 2.0  # counts
 
 
 def judged_line(table):
@@ -109,7 +111,7 @@ def figures(table):
             found[f"lag_column{index}"] = lag
     found["lag_missing_columns"] = COLUMNS - len(lags)
     if lags:
-        found["lag_spread_counts"] = max(abs(lag - HEAD_START) for lag in lags.values())
+        found["lag_spread_counts"] = max(abs(lag - DESIGN_LAG) for lag in lags.values())
 
     # CURRENTS
     currents = [measure.mean_from_charge(times, measure.column(table, f"qcolumn{index}"), start, following) * 1e6 for index in range(COLUMNS)]

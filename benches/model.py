@@ -49,7 +49,7 @@ READ_AFTER = 0.45           # counts after a strobe at which its decision is rea
 # below at the generator's slope, as late codes do, and gives the comparator delay.
 BESIDE = 4
 DEPTH = 40                  # LSB below the crossing at which the approach run starts its ramp
-RAMP_START = 30             # count at which RUN rises in a line
+RAMP_START = 29             # count at which RUN rises in a line
 RUNS = {
     "upper": (512 + BESIDE, 3, 2, 57, (40.5, 0.5)),
     "lower": (512 - BESIDE, 3, 2, 41, None),

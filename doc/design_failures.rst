@@ -969,6 +969,7 @@ sink resistor's strips 0.6% short instead (L=130.1), so the step is 251.2 to 251
 levels convert inside segment 1 at every corner: codes 0.56 to 1.30 LSB and agreement 1 LSB.
 The four steps then span 1005 mV, a little over the 1.0 V swing. The codes row no longer has a
 level each side of 512 at any corner; the boundary bench's pending rows judge that boundary.
+This was taken back (next note).
 
 The generator now draws 820 uA at tt against 786 uA, for the amplifier's 44 uA tail and 8 uA
 bias, and the divider 1.6 uA from VREF. The mismatch samples of the model are new draws, since
@@ -989,3 +990,50 @@ ns was too high. The channel bench now times every
 comparator change of its judged line from the strobe edge before it, at the simulator's own time
 points, and the constraints take 35 ns from the worst corner (34.5 ns at ss_cold). The flow then
 gives 11.58 ns of setup slack.
+
+Codes just above the 512 boundary
+---------------------------------
+
+*Runs: ``signoff sim signoff/oloramp.toml channel`` at the four corners on the circuit of 45d744d
+and on the change below, with the levels set both ways, and once at ff_hot with 1.62 V (``--at
+vdd=1.62``); ``agreement``, ``noise``, ``stability``, ``startup``, ``trim`` and the model on
+nominal devices by ``signoff sim`` on the change; the block benches at the three crossings.
+Extracted columns, schematic generator.*
+
+The codes row's two boundary levels, 511.25 and 512.75 LSB of 0.977 mV, both sat below the 512
+boundary once the sink resistor was drawn 0.6% short, so the row no longer saw the boundary.
+The channel bench now gives its levels in LSB of the drawn step over 256: 4.5, 511.25, 512.75,
+513.75 and 1015.5, with the endpoint line through the lowest and highest. On the circuit of
+45d744d (step 251.3 mV, so one LSB of 0.9816 mV in that run) the row missed at ff_hot, 2.24 LSB,
+where 512.75 and 513.75 both read 511. It read 1.74 LSB at tt, 1.26 at ss_cold and 1.74 at
+ss_hot, with 512.75 reading 511 at tt. With the old endpoints at 3.5 and 991.5 and the third
+level at 513.5, it stayed inside 2 LSB at every corner (1.99 at ff_hot), so that set of levels
+did not show the fault.
+
+The cause is in the lead of the ramp over the strobes. With the head start D = 2 counts and a
+lag of about 2 counts, a sweep crosses levels only up to the end of its segment. A level that
+the coarse search sends to the lower segment reads that segment's end code, while its
+neighbours above read the level plus about one, so the error reached 2 to 3 LSB. In the
+channel the coarse search sends levels at least 1.8 LSB above the held boundary low at ff_hot
+and 1.2 LSB at tt, more than the boundary bench's gap with a three-sigma pair, because five columns switch the
+buses and the first coarse strobe follows the pixel steps.
+
+- Step back to 5/8 VREF, sink resistor a copy of a segment (L=130.9), head start 2 counts, as
+  recorded above: 2.24 LSB at tt (512.75 reading 511) and 2.26 at ss_hot.
+- Step 0.3% and 0.6% short, as recorded above: the levels move, not the fault.
+- Step at 5/8 VREF and head start 3 counts (HEAD_START 6, RUN at count 29), taken. The lead is
+  then about one count, so the first and last codes of a segment are about one LSB wide and a
+  level sent to the lower segment reads its end code one or two codes below its neighbours. The
+  codes row reads 1.24, 0.76, 0.74 and 1.26 LSB at tt, ss_cold, ss_hot and ff_hot, and 1.25 at
+  ff_hot with 1.62 V. At tt 512.75 still reads 511, 1.24 LSB from the line. Agreement reads 1
+  LSB (513.75 reads 512 on the transistors and 513 on the model). The held steps that set the
+  trim target are read at count 28.75, before RUN, and the trim codes fall by four, to 116, 216,
+  196 and 30 at the four corners.
+
+The architecture review of the change (one fresh reviewer) found that every bench set the head
+start itself, that the logic bench's ideal code and its never-crossing levels assumed a lead of
+zero, and that the trim target was read at count 29, where RUN now rises; all three are fixed.
+It also found that the trim codes move down by about four, which leaves less room at ff_hot for
+the model's mismatch samples (boundary_dnl is pending), and that the lag spreads from about 1
+count at ff_hot to 2.6 at ss_hot, so the first code of a segment is up to 2 LSB wide at ff_hot.
+No row judges that width. The coarse-to-fine gap itself is unchanged and stays pending.

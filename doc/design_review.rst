@@ -481,3 +481,10 @@ trimmed to the middle of the largest and smallest held step.
      - medium
      - The channel bench prints the worst strobe-to-CMP delay; the SDC takes it from the worst corner
      - ``channel`` (``decision_delay_ns``); ``flow`` (row ``setup_slack``)
+   * - 47
+     - Levels up to 1.75 LSB above the 512 boundary read 511, up to 3 LSB off; the codes row's
+       levels no longer straddled it
+     - high
+     - Levels placed from the drawn step; step at 5/8 VREF; head start 3 counts
+     - ``channel`` (rows ``codes``, ``codes_typical``); ``agreement``; ``logic`` (never-crossing
+       cases)

@@ -1,7 +1,7 @@
 // Conversion control for the multiple-ramp single-slope channel.
 module mrss_control #(
   parameter int COLUMNS = 5,
-  parameter int HEAD_START = 4  // ramp start ahead of the window, half counts
+  parameter int HEAD_START = 6  // ramp start ahead of the window, half counts
 ) (
   input  logic                    clk,
   input  logic                    rst_n,

@@ -2,7 +2,8 @@
 `timescale 1ns / 1ps
 
 module mrss_bench #(
-  parameter int COLUMNS = 5
+  parameter int COLUMNS = 5,
+  parameter int HEAD_START = 6       // half counts
 );
 
   localparam real PERIOD = 100.0;
@@ -29,7 +30,7 @@ module mrss_bench #(
 
   assign cmp = (cmp_model & ~override) | (override_value & override);
 
-  mrss_control #(.COLUMNS(COLUMNS), .HEAD_START(4)) dut (
+  mrss_control #(.COLUMNS(COLUMNS), .HEAD_START(HEAD_START)) dut (
     .clk, .rst_n, .cmp, .run, .az, .azo, .eq, .strobe, .done, .sel, .code
   );
 
@@ -71,15 +72,21 @@ module mrss_bench #(
 
   // IDEAL CODE
   // A level L is compared with bus k starting 256 k above RAMP0 and rising one
-  // LSB a count from the first fine strobe, so the first strobe that sees the
-  // crossing is floor(L) + 1 into the segment. The last strobe is taken with the
-  // code, so a crossing there reads the end code like no crossing at all.
+  // LSB a count from the rising edge of run, which the ideal model's comparator
+  // sees two counts late. The strobe at fine count n therefore sees the bus
+  // n + lead above its start, with lead the head start less those two counts,
+  // and the first strobe that sees the crossing is floor(L - lead) + 1 into the
+  // segment. The last strobe is taken with the code, so a crossing there reads
+  // the end code like no crossing at all.
+  localparam real LEAD = HEAD_START / 2.0 - 2.0;
+
   function automatic int ideal_code(input real level);
     int segment;
     int fine;
     segment = (level >= 512.0) ? 2 : 0;
     if (level >= 256.0 * (segment + 1)) segment++;
-    fine = int'($floor(level - 256.0 * segment)) + 1;
+    fine = int'($floor(level - 256.0 * segment - LEAD)) + 1;
+    if (fine < 0) fine = 0;
     if (fine > 255) fine = 255;
     return 256 * segment + fine;
   endfunction
@@ -157,13 +164,40 @@ module mrss_bench #(
     convert("ideal levels", JUDGE_CODE);
   endtask
 
-  // Each segment's fine sweep ends below these levels, so they read its end code.
+  // Levels 0.3 to 1.4 LSB above the end of a segment, whose coarse decisions
+  // are forced to that segment, as a coarse threshold above the fine one would
+  // take them. Its sweep ends below them, so they read its end code. Above the
+  // top segment no forcing is needed.
+  int forced_segment [COLUMNS];
+
   task automatic never_crossing();
     for (int step = 0; step < 5; step++) begin
-      for (int column = 0; column < COLUMNS; column++)
-        levels[column] = 256.0 * ((column + step) % 4) + 254.6 + 0.27 * step;
-      convert($sformatf("never crossing %0d", step), JUDGE_CODE);
+      for (int column = 0; column < COLUMNS; column++) begin
+        forced_segment[column] = (column + step) % 4;
+        levels[column] = 256.0 * (forced_segment[column] + 1) + 0.3 + 0.27 * step;
+      end
+      fork
+        convert($sformatf("never crossing %0d", step), JUDGE_CODE);
+        force_segments();
+      join
     end
+  endtask
+
+  // Both coarse decisions are held from the first strobe to the mux switch
+  // after the second: crossed sends a column to the lower half, and then to
+  // the lower segment of that half.
+  task automatic force_segments();
+    at_count(FIRST_COUNT - 1);
+    for (int column = 0; column < COLUMNS; column++) begin
+      expected[column] = 256 * forced_segment[column] + 255;
+      override_value[column] = forced_segment[column] < 2;
+      override[column] = 1'b1;
+    end
+    at_count(FIRST_COUNT);
+    for (int column = 0; column < COLUMNS; column++)
+      override_value[column] = forced_segment[column] % 2 == 0;
+    at_count(FINE_COUNT - 2);
+    override = '0;
   endtask
 
   task automatic random_lines();

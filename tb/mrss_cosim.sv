@@ -5,7 +5,7 @@
 // wider one, so the outputs are split into ports of 32 bits or fewer. Icarus
 // keeps the declaration order, and ngspice sees them as one output list.
 module mrss_cosim #(
-  parameter int HEAD_START = 4
+  parameter int HEAD_START = 6
 ) (
   input  logic [6:0]  pins_in,      // {clk, rst_n, cmp of column 0 to 4}
   output logic [5:0]  control_out,  // {run, az, azo, eq, strobe, done}

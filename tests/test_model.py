@@ -234,9 +234,10 @@ def test_inner_nets_need_a_column():
 
 # MODEL
 
-def test_ideal_model_reads_the_level_plus_one():
+def test_ideal_model_reads_the_whole_part_of_the_level():
+    # the ramp leads the window by one count more than the ideal comparator's delay
     codes = model.convert([0.3, 254.5, 255.5, 512.3, 767.9, 991.5])
-    assert codes == [1, 255, 255, 513, 767, 992]
+    assert codes == [0, 254, 255, 512, 767, 991]
     assert not math.isnan(sum(codes))
 
 

@@ -27,7 +27,7 @@ C {sky130_fd_pr/res_high_po.sym} 720 0 0 0 {name=R3 W=5.73 L=130.9 model=res_hig
 C {devices/lab_pin.sym} 720 -30 0 0 {name=l7 sig_type=std_logic lab=TAP1}
 C {devices/lab_pin.sym} 720 30 0 0 {name=l8 sig_type=std_logic lab=TAP0}
 C {devices/lab_pin.sym} 700 0 0 0 {name=l9 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 980 0 0 0 {name=R4 W=5.73 L=130.1 model=res_high_po spiceprefix=X mult=3}
+C {sky130_fd_pr/res_high_po.sym} 980 0 0 0 {name=R4 W=5.73 L=130.9 model=res_high_po spiceprefix=X mult=3}
 C {devices/lab_pin.sym} 980 -30 0 0 {name=l10 sig_type=std_logic lab=REPLICA}
 C {devices/lab_pin.sym} 980 30 0 0 {name=l11 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 960 0 0 0 {name=l12 sig_type=std_logic lab=VSS}

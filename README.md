@@ -192,7 +192,7 @@ Convert any levels (in LSB below the pixel's reset level) on the real-number mod
 its parameters from one model bench run at tt (about 40 seconds, most of it the block runs);
 each line it prints is the model's code, not a transistor figure:
 
-    make line-model LEVELS="3.5 259.5 511.25 512.75 991.5"
+    make line-model LEVELS="4.5 511.25 512.75 513.75 1015.5"
 
 Run the tests (the measurement code's unit tests, then `signoff run` on every configuration in
 `signoff/`):

@@ -88,15 +88,15 @@ The first line after reset returns its codes at the start of the second.
 | clk | input | count clock |
 | rst_n | input | asynchronous reset, active low |
 | cmp[COLUMNS-1:0] | input | comparator outputs, sampled at the falling edge half a count after each strobe |
-| run | output | integrator run, from count 30 (head start of HEAD_START half counts before the window) |
+| run | output | integrator run, from count 29 (head start of HEAD_START half counts before the window, 6 by default) |
 | az, azo, eq | output | auto-zero, output storage and equalising switches of every column |
 | strobe | output | the clock gated to counts 21, 27 and 32 to 287, to every column's CLK |
 | sel[COLUMNS-1:0][3:0] | output | one-hot bus select of each column |
 | code[COLUMNS-1:0][9:0] | output | code of each column |
 | done | output | high during count 0 of every line after the first, when the codes of the line before are loaded |
 
-The parameters are COLUMNS (5 in the testbenches) and HEAD_START (4 half counts, so the ramp
-starts 2 counts before the window). Every output reaches the analog cells through a transistor
+The parameters are COLUMNS (5 in the testbenches) and HEAD_START (6 half counts, so the ramp
+starts 3 counts before the window, one count more than the comparator's and buses' lag). Every output reaches the analog cells through a transistor
 driver on VDD.
 
 ### Leaf cells

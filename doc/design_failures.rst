@@ -1037,3 +1037,7 @@ It also found that the trim codes move down by about four, which leaves less roo
 the model's mismatch samples (boundary_dnl is pending), and that the lag spreads from about 1
 count at ff_hot to 2.6 at ss_hot, so the first code of a segment is up to 2 LSB wide at ff_hot.
 No row judges that width. The coarse-to-fine gap itself is unchanged and stays pending.
+
+With the new levels the latest comparator output of the judged line at ss_cold follows its
+strobe by 35.6 ns (CI run of 3869c82), past the 35 ns that the constraints took, so they now
+take 36 ns.

@@ -131,7 +131,7 @@ changed plan; its three findings are 17 to 19.
      - high
      - The pixel moves to reset only while X is clamped, EQ is held for the first 4.5 counts of
        auto-zero, and the preamp's recovery is bounded
-     - ``channel``: each column's lag and its spread from the head start; ``comparator``: settling
+     - ``channel``: each column's lag and its spread from the 2 counts that the head start is set for; ``comparator``: settling
        residue at X when the storage opens after a full-scale line (under 1.2 uV at every corner)
    * - 15
      - The noise estimate counted the whole sample on X, although the output storage opens four

@@ -31,7 +31,7 @@ C {sky130_fd_pr/res_high_po.sym} 980 0 0 0 {name=R4 W=5.73 L=130.9 model=res_hig
 C {devices/lab_pin.sym} 980 -30 0 0 {name=l10 sig_type=std_logic lab=REPLICA}
 C {devices/lab_pin.sym} 980 30 0 0 {name=l11 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 960 0 0 0 {name=l12 sig_type=std_logic lab=VSS}
-T {a segment's three strips 0.6% shorter, so with 5/8 VREF across it the step is 251.3 mV whatever the sheet resistance, and the four steps span 1005 mV, a little over the 1.0 V swing. A noise voltage on REPLICA reaches RAMP0 three times over} 1010 40 0 0 0.2 0.2 {}
+T {a copy of a segment's three strips, so with 5/8 VREF across it the step is 5/8 VREF whatever the sheet resistance. A noise voltage on REPLICA reaches RAMP0 three times over} 1010 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1240 0 0 0 {name=M1 W=400 L=1 nf=40 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1260 -30 0 0 {name=l13 sig_type=std_logic lab=TAP0}
 C {devices/lab_pin.sym} 1220 0 0 0 {name=l14 sig_type=std_logic lab=gate}

@@ -31,8 +31,10 @@ specification's 264 (see `doc/line_timing.rst`). The datasheet is `doc/datasheet
 
 ## Results
 
-Every figure below comes from one run, the `.ci/run` of commit 84fbe85 on a clean clone with
-an empty HOME and `../shared` beside it read-only (2026-12-22). It runs `signoff run` on
+Every figure below comes from one run, the `.ci/run` of commit 3869c82 on a clean clone with
+an empty HOME and `../shared` beside it read-only (2026-12-23), except the flow's figures (setup
+and hold slack, routing and logic power), which are from the flow bench run by hand on the
+constraints as they now stand (below). It runs `signoff run` on
 `signoff/column.toml`, which ended `SIGNOFF PASS`, and on `signoff/oloramp.toml` at the four
 corners of the specification (tt 1.80 V 27 C, ss_cold 1.62 V -20 C, ss_hot 1.62 V 85 C, ff_hot
 1.98 V 85 C), which ended `SIGNOFF OPEN` with every failure on `signoff/pending`. Every column in
@@ -44,28 +46,28 @@ netlists at the same corner and sample.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot | Met |
 |---|---|---|---|---|---|---|
-| codes_typical, codes: largest code error after endpoint correction (transistors) | 2 LSB | 0.56 | 0.82 | 0.83 | 1.30 | yes |
-| column_current: largest of five columns, mean over a line | 3 uA (tt) | 3.57 | (2.91) | (3.08) | (4.52) | no |
+| codes_typical, codes: largest code error after endpoint correction (transistors) | 2 LSB | 1.24 | 0.76 | 0.74 | 1.26 | yes |
+| column_current: largest of five columns, mean over a line | 3 uA (tt) | 3.57 | (2.91) | (3.08) | (4.51) | no |
 | column_current_stretch | 1.5 uA (tt) | 3.57 | | | | stretch, no |
 | ramp_current: shared generator, mean over a line | 1000 uA (tt) | 820 | | | | yes |
 | offset: residual sigma at the pixel, 30 samples, every sample crossed | 1.0 mV | 0.77 | | | | yes |
-| noise, noise_every_decision (own row): input-referred estimate at 85 C, worst of the decisions on each bus with the generator held and running | 450 uV | 381.0 | 356.2 | 356.2 | 419.8 | yes |
-| buffer_phase_margin | 55 deg | 76.4 | 78.2 | 81.5 | 65.4 | yes |
-| loop_phase_margin | 55 deg | 67.1 | 66.9 | 67.1 | 61.2 | yes |
+| noise, noise_every_decision (own row): input-referred estimate at 85 C, worst of the decisions on each bus with the generator held and running | 450 uV | 380.9 | 356.1 | 356.1 | 419.5 | yes |
+| buffer_phase_margin | 55 deg | 76.4 | 78.2 | 81.6 | 65.4 | yes |
+| loop_phase_margin | 55 deg | 67.0 | 66.9 | 67.1 | 61.4 | yes |
 | startup: settling after the supply ramp | 20 us | 7.38 | 9.18 | 10.76 | 6.18 | yes |
-| trim: span error at the chosen code | 0.5 LSB | 0.07 | 0.07 | 0.12 | 0.19 | yes |
+| trim: span error at the chosen code | 0.5 LSB | 0.03 | 0.10 | 0.02 | 0.08 | yes |
 | boundary_decisions (own row): wrong coarse decisions, three-sigma preamp offset | 0 | 0 | 0 | 0 | 0 | yes |
 | coarse_fine_gap (own row): coarse threshold against the column's own fine threshold, pixel within 1 LSB of each boundary, three-sigma preamp offset | 0.5 LSB | 0.56 | 1.26 | 0.68 | 0.46 | no |
 | first_code_error (own row): threshold at the first fine strobe against the fine threshold | 0.5 LSB | 0.56 | 1.46 | 1.65 | 0.34 | no |
-| boundary_dnl: largest boundary step after trim, worst of 20 samples (model) | 2.5 LSB | 3.55 | 3.28 | 3.28 | 3.52 | no, 11 of 80 samples over |
+| boundary_dnl: largest boundary step after trim, worst of 20 samples (model) | 2.5 LSB | 3.64 | 3.00 | 3.27 | 3.73 | no, 11 of 80 samples over |
 | monotonic, 20 samples (model) | 1 | 1 | 1 | 1 | 1 | yes |
-| inl_stretch: endpoint INL, steps uncorrected, worst of 20 samples (model) | 1.5 LSB | 3.59 | 3.76 | 3.31 | 4.03 | stretch, no |
-| boundary_steps_nominal (own row): nominal devices (model) | 2.5 LSB | 0.41 | | | | yes |
+| inl_stretch: endpoint INL, steps uncorrected, worst of 20 samples (model) | 1.5 LSB | 3.57 | 3.60 | 2.51 | 3.71 | stretch, no |
+| boundary_steps_nominal (own row): nominal devices (model) | 2.5 LSB | 0.52 | | | | yes |
 | agreement: model against transistors, five levels | 1 LSB (tt) | 1 | | | | yes |
 | logic_bench: failures of the self-checking bench (Icarus) | 0 | 0 | | | | yes |
 | logic_reset: unknown outputs after reset (Icarus) | 0 | 0 | | | | yes |
-| setup_slack: slow corner, 5% derate (sky130_fd_sc_hd) | 0 ns | 11.58 | | | | yes |
-| hold_slack: fast corner, 5% derate | 0 ns | 0.123 | | | | yes |
+| setup_slack: slow corner, 5% derate (sky130_fd_sc_hd) | 0 ns | 9.86 | | | | yes |
+| hold_slack: fast corner, 5% derate | 0 ns | 0.131 | | | | yes |
 | routing: violations after detailed routing | 0 | 0 | | | | yes |
 
 The column current at the slow and fast corners (in brackets) is printed by the channel bench
@@ -77,46 +79,47 @@ boundary_steps_nominal, Gray crossing counts left unconverted by logic_bench, an
 of the column's load bias line by LVS.
 
 Codes of the five columns on the judged line, which follows the trim line, so it starts from
-buses that have just swept. The trim codes were 120, 220, 200 and 34.
+buses that have just swept. The levels are in LSB of the string's step over 256 (0.977 mV), and
+the trim codes were 117, 216, 197 and 32.
 
-| Level (LSB) | 3.5 | 259.5 | 511.25 | 512.75 | 991.5 |
+| Level (LSB) | 4.5 | 511.25 | 512.75 | 513.75 | 1015.5 |
 |---|---|---|---|---|---|
-| tt | 4 | 259 | 509 | 510 | 986 |
-| ss_cold | 4 | 259 | 510 | 511 | 987 |
-| ss_hot | 5 | 259 | 511 | 511 | 988 |
-| ff_hot | 3 | 259 | 509 | 510 | 986 |
+| tt | 4 | 511 | 511 | 512 | 1015 |
+| ss_cold | 4 | 511 | 512 | 513 | 1016 |
+| ss_hot | 5 | 511 | 513 | 514 | 1016 |
+| ff_hot | 3 | 511 | 511 | 512 | 1014 |
 
-The string's step is 251.2 to 251.4 mV (the held buses at count 21 of the judged line), so the
-four steps span 1005 mV and the levels at 511.25 and 512.75 LSB both convert in segment 1 at
-every corner. With the step at 250 mV they fall beside the 512 boundary, where the column's
-coarse threshold lies above its fine threshold and the lag passes the head start at ss_hot, and
-the codes row then read 2.24 LSB at tt and 2.26 at ss_hot in `signoff sim` runs of the channel
-bench (`doc/design_failures.rst`). The boundary itself is judged by the boundary bench's rows
-coarse_fine_gap and first_code_error, both pending.
+The held buses at count 21 put the steps at 249.4 to 250.3 mV, so the 512 boundary lies 511.4 to
+511.8 LSB below reset and the levels at 511.25 and 512.75 sit either side of it at every corner.
+The ramp starts 3 counts before the window, one count more than the comparator's and the buses'
+lag, so the first and last codes of each segment are about one LSB wide. A level that the coarse
+search sends to the lower segment, because the column's coarse threshold lies above its fine
+threshold (row coarse_fine_gap, pending), reads that segment's end code, one or two codes under
+the endpoint line: 512.75 reads 511 at tt and ff_hot, and 513.75 reads 512 there. The same bench
+at ff_hot with a 1.62 V supply, run by `signoff sim` outside CI, read 1.25 LSB
+(`doc/design_failures.rst`).
 
-The comparator outputs follow their strobe edge by at most 9.2 ns at tt, 34.5 ns at ss_cold, 15.4
-ns at ss_hot and 4.9 ns at ff_hot on the judged line (`decision_delay_ns`). The control block
-samples them half a count (50 ns) after the strobe, and its constraints take 35 ns, which leaves
+The comparator outputs follow their strobe edge by at most 8.6 ns at tt, 35.6 ns at ss_cold, 16.4
+ns at ss_hot and 5.3 ns at ff_hot on the judged line (`decision_delay_ns`). The control block
+samples them half a count (50 ns) after the strobe, and its constraints take 36 ns, which leaves
 the setup slack above.
 
 The agreement bench converts the same five levels on one line from reset at the model's own trim
-code (120 at tt): 4, 259, 509, 511 and 986 on the transistors against 4, 259, 509, 510 and 986 on
-the model.
+code (116 at tt): 4, 511, 512, 512 and 1015 on the transistors against 4, 511, 512, 513 and 1015
+on the model.
 
 The logic's power, from OpenROAD's power report on the routed bank of 32 columns with one line
-of the logic bench's switching activity, is 2.88 uW a column at 10 MHz (92 uW for the bank),
+of the logic bench's switching activity, is 2.84 uW a column at 10 MHz (91 uW for the bank),
 beside 3.57 uA (6.4 uW) of analog current in the column. The aim was under 1 uW; the clock tree
 takes about a third of it (`doc/design_failures.rst`).
 
-The largest boundary step stays over its row on 11 samples of 80. These are new draws since the
-string changed (over 60 samples at tt, 4 are over both before and after the change). The ramp
-buffers have 0.47 to 0.86 mV of offset sigma against the plan's 0.35 mV, resizing them for it
-cost the held integrator loop its phase margin, and the slope spreads over the samples with the
-corners near the ends of the trim range. The model also shows the first code of each segment
-almost missing at tt, because the comparator's and the buses' lag come to about the head start
-of 2 counts. A level just beside a boundary that takes the lower segment reads that segment's
-end code: the boundary bench puts a column's coarse threshold up to 1.26 LSB from its own fine
-threshold (ss_cold) and the first fine strobe up to 1.65 LSB (ss_hot), against 0.5 LSB. On
+The largest boundary step stays over its row on 11 samples of 80. The ramp buffers have 0.47 to
+0.86 mV of offset sigma against the plan's 0.35 mV, resizing them for it cost the held
+integrator loop its phase margin, and the slope spreads over the samples with the corners near
+the ends of the trim range. On nominal devices at tt the model's codes at the boundaries are
+within 0.5 LSB of their mean width (datasheet). The boundary bench puts a column's coarse
+threshold up to 1.26 LSB from its own fine threshold (ss_cold) and the first fine strobe up to
+1.65 LSB (ss_hot), against 0.5 LSB. On
 nominal devices the gap is the latch's kickback over a run of strobes; with mismatch it is the
 first stage's stored offset regained after EQ. The auto-zero leaves about 7% of the first
 stage's offset unstored at ss_hot, and the offset at ss_hot and ss_cold (30 samples, `make
@@ -149,7 +152,7 @@ The line timing is in `doc/line_timing.rst`, the plan's review and the findings 
 | trim | generator alone, binary search on the span over exactly 256 counts against the middle of the largest and smallest held step | code, span_error_lsb |
 | model | a command (`benches/model.py`) at each corner and mismatch sample: the generator (`benches/model_ramp.sp`) trimmed from the sample's own held starts and span, each bus's start, slope and lag; the extracted column (`benches/model_column.sp`) on held buses through the line timing, its thresholds at both coarse strobes, the first eight fine strobes and settled, its delay on an approach at the bus's slope, C_P and C_R, and X's droop; then the real-number model (`model/`) with the same `mrss_control` over a full sweep, every code transition placed to 1/8 LSB, comparator noise left out of the sweep (the noise bench gives it) | boundary_dnl_lsb, each boundary's step, monotonic, inl_uncorrected_lsb, each boundary's coarse-to-fine threshold gap, trim_code and the parameters |
 | agreement | a command (`benches/agreement.py`) at tt: the model's block runs and trim code, the channel deck's circuit converting one line from reset at that code on transistors, and the model on the same five levels | each code of both, max_difference_lsb |
-| logic | a command (`benches/logic.py`): the self-checking bench `tb/mrss_bench.sv` around the model and `mrss_control` in Icarus (ideal-comparator levels at 0.3, 254.5, 255.5, 512.3 and 767.7 LSB, a line that never crosses in each segment, back-to-back random lines, a reset in mid-line, the comparator output forced within 1 ps either side of the first coarse sampling edge), and the reset test `tb/mrss_reset.sv` | failures, unknown_outputs |
+| logic | a command (`benches/logic.py`): the self-checking bench `tb/mrss_bench.sv` around the model and `mrss_control` in Icarus (ideal-comparator levels at 0.3, 254.5, 255.5, 512.3 and 767.7 LSB, levels 0.3 to 1.4 LSB above the end of each segment with both coarse decisions forced to that segment, so that its sweep never crosses, back-to-back random lines, a reset in mid-line, the comparator output forced within 1 ps either side of the first coarse sampling edge), and the reset test `tb/mrss_reset.sv` | failures, unknown_outputs |
 | flow | a command (`benches/flow.py`) that runs `flow/run.sh`: `mrss_control` for a bank of 32 columns through the kit's stock OpenROAD flow on sky130_fd_sc_hd (slow and fast Liberty, 5% derate), then OpenSTA on the routed design with one line of the logic bench's switching activity, traced onto the netlist's pins | setup_slack_ns, hold_slack_ns, route_violations, logic_power_uw_per_column |
 
 The post scripts and command benches in `benches/` have unit tests in `tests/`, and so do the
@@ -227,14 +230,15 @@ ngspice 45 with d_cosim and Icarus Verilog 13, xschem, Magic and KLayout, Yosys 
 OpenROAD-flow-scripts under `FLOW_HOME`, the sky130A kit under `PDK_ROOT`, Python 3 with pytest,
 and `signoff`. The plot scripts in `doc/` also need matplotlib, which CI does not install.
 
-The `.ci/run` above took 2266 s of wall time on an 8-core machine and 268 core-minutes of CPU
-(15926 s user, 169 s system), so it is over both the 30 minutes and the 180 core-minutes that
-the project holds CI to; this is on `signoff/pending` as ci_time. On two cores the same work
-would take at least 134 minutes, over the 120 minutes after which a CI run does not land. The
-channel bench's four corners took 19 to 20 minutes of analysis each with every core busy (13 to
-17 minutes in the run of 11780da), and the boundary bench's threshold columns take about 10
-minutes a corner on top. The model bench's 81 runs, the agreement bench (its block runs and a
-transistor line) and the flow of a 32-column bank come on top, and the noise bench now runs
-eight decision states a corner. The previous run, of 11780da, took 2021 s and 226 core-minutes.
+The `.ci/run` above took 989 s of wall time on an 8-core machine and 112 core-minutes of CPU
+(6594 s user, 103 s system), inside the 30 minutes and 180 core-minutes that the project holds
+CI to. On two cores the same work would take at least 56 minutes, under the 120 minutes after
+which a CI run does not land. The channel bench's four corners took 442 to 481 s of analysis
+each. The run of 84fbe85 took 2266 s and 268 core-minutes, with 19 to 20 minutes a channel
+corner, but that drop is the machine and not the design: the channel bench on the circuit of
+45d744d, run by `signoff sim` four corners at a time on the machine of this run, took 499 to 532
+s of analysis a corner. The boundary bench's threshold columns, the model bench's 81 runs, the
+agreement bench (its block runs and a transistor line), the flow of a 32-column bank and the
+noise bench's eight decision states a corner come on top of the channel bench.
 A looser charge tolerance in the channel bench took a third off its time but moved its codes by
 up to 2 LSB, so it was not taken; the attempts are in `doc/design_failures.rst`.

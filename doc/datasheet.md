@@ -117,9 +117,10 @@ that the stability testbench can open every loop at a gate.
 Strobes come at rising clock edges, and each decision is sampled at the falling edge half a
 count later, where the mux also switches. EQ changes on both edges. Lines follow each other
 with no gap. In the channel testbench's judged line (extracted columns, schematic generator) the comparator
-outputs follow their strobe edge by at most 9.2 ns at tt, 34.5 ns at ss_cold, 15.4 ns at ss_hot and 4.9 ns at ff_hot. The
-control block's constraints take 35 ns for them, and the flow then gives 11.58 ns of setup
-slack at the slow corner with a 5% derate (both from the CI run of 84fbe85). A level nearer a
+outputs follow their strobe edge by at most 8.6 ns at tt, 35.6 ns at ss_cold, 16.4 ns at ss_hot and 5.3 ns at ff_hot
+(CI run of 3869c82). The control block's constraints take 36 ns for them, and the flow then
+gives 9.86 ns of setup slack at the slow corner with a 5% derate (flow testbench run by hand on
+those constraints). A level nearer a
 comparator's threshold decides later than these, into the rest of the half count.
 
 | Count | Phase | What happens |
@@ -139,7 +140,7 @@ comparator's threshold decides later than these, into the rest of the half count
 | 27 | | second strobe |
 | 27.5 | | decision sampled, mux to segment k, EQ closes |
 | 28 | fine | EQ opens |
-| 30 | | RUN rises, 2 counts ahead of the window |
+| 29 | | RUN rises, 3 counts ahead of the window |
 | 32 to 287 | | fine window, counter 0 to 255, one strobe each count |
 | 288 (0) | end | code = 256k plus the count of the first strobe that saw the crossing, or 256k + 255 when the sweep never crosses |
 
@@ -174,8 +175,11 @@ in `doc/crossings.rst`.
 
 ## Results over corners and mismatch
 
-Every figure in this section is from one run, the clean-clone `.ci/run` of commit 84fbe85
-(2026-12-22). The two tables below were generated from that run's spec/values.csv files by
+Every figure in this section is from one run, the clean-clone `.ci/run` of commit 3869c82
+(2026-12-23). Its flow rows were run with 35 ns for the comparators in the constraints; on the
+constraints as they now stand (36 ns) the flow testbench, run by hand, gives 9.86 ns of setup
+slack, 0.131 ns of hold slack, no routing violation and 2.84 uW a column.
+The two tables below were generated from that run's spec/values.csv files by
 
     python3 doc/datasheet_tables.py build/signoff/oloramp/spec/values.csv column=build/signoff/column/spec/values.csv
 
@@ -193,50 +197,47 @@ Figures from build/signoff/oloramp/spec/values.csv (oloramp), build/signoff/colu
 
 | Row | Parameter | Limit | Figure from | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|---|---|
-| oloramp: `codes_typical` | Five columns, one line, largest code error after endpoint gain and offset correction | at most 2 LSB | extracted column, other blocks schematic | 0.5582 | n/a | n/a | n/a |
-| oloramp: `codes` | Five columns, one line, two levels straddling a segment boundary, largest code error after endpoint gain and offset correction | at most 2 LSB | extracted column, other blocks schematic | 0.5582 | 0.8152 | 0.826 | 1.303 |
+| oloramp: `codes_typical` | Five columns, one line, largest code error after endpoint gain and offset correction | at most 2 LSB | extracted column, other blocks schematic | 1.244 | n/a | n/a | n/a |
+| oloramp: `codes` | Five columns, one line, two levels straddling a segment boundary, largest code error after endpoint gain and offset correction | at most 2 LSB | extracted column, other blocks schematic | 1.244 | 0.7581 | 0.7437 | 1.258 |
 | oloramp: `column_current` | Mean supply current of one column over a whole line | at most 3 uA | extracted column, other blocks schematic | 3.568 | n/a | n/a | n/a |
 | oloramp: `column_current_stretch` (stretch) | Mean supply current of one column over a whole line | at most 1.5 uA | extracted column, other blocks schematic | 3.568 | n/a | n/a | n/a |
 | oloramp: `ramp_current` | Mean supply current of the shared ramp generator over a whole line | at most 1000 uA | schematic | 820.5 | n/a | n/a | n/a |
 | oloramp: `offset` | Residual comparator offset after auto-zero, referred to the pixel input, sigma over a fixed-seed mismatch run | sigma at most 1 mV | extracted column | 0.7742 (sigma of 30 samples) | no figure | no figure | no figure |
-| oloramp: `noise` | Input-referred noise including auto-zero kT/C, estimated from .noise at 85 C | at most 450 uV rms, at temp 85 | extracted column, other blocks schematic | 381 (temp=85) | 356.2 (temp=85) | 356.2 (temp=85) | 419.8 (temp=85) |
-| oloramp: `buffer_phase_margin` | Least phase margin of the four ramp buffers, each driving its 20 pF column bus | at least 55 deg | schematic | 76.35 | 78.21 | 81.53 | 65.37 |
-| oloramp: `loop_phase_margin` | Least phase margin of every other feedback loop: the integrator and any bias or common-mode loop | at least 55 deg | schematic | 67.1 | 66.94 | 67.14 | 61.17 |
+| oloramp: `noise` | Input-referred noise including auto-zero kT/C, estimated from .noise at 85 C | at most 450 uV rms, at temp 85 | extracted column, other blocks schematic | 380.9 (temp=85) | 356.1 (temp=85) | 356.1 (temp=85) | 419.5 (temp=85) |
+| oloramp: `buffer_phase_margin` | Least phase margin of the four ramp buffers, each driving its 20 pF column bus | at least 55 deg | schematic | 76.37 | 78.23 | 81.55 | 65.41 |
+| oloramp: `loop_phase_margin` | Least phase margin of every other feedback loop: the integrator and any bias or common-mode loop | at least 55 deg | schematic | 67.04 | 66.89 | 67.09 | 61.37 |
 | oloramp: `startup` | Time from the end of the supply ramp until every bias and reference node is within 1% of its final value | at most 20 us | schematic | 7.38 | 9.18 | 10.76 | 6.18 |
-| oloramp: `trim` | Ramp span against the string step at the trim code that the slope bench picks | at most 0.5 LSB | schematic | 0.06881 | 0.0666 | 0.1235 | 0.1902 |
-| oloramp: `boundary_dnl` | Largest boundary step after slope trim, with buffer and string offsets from the mismatch run | at most 2.5 LSB | model | 3.547 (worst of 20) | 3.281 (worst of 20) | 3.281 (worst of 20) | 3.516 (worst of 20) |
+| oloramp: `trim` | Ramp span against the string step at the trim code that the slope bench picks | at most 0.5 LSB | schematic | 0.02562 | 0.1018 | 0.01864 | 0.08053 |
+| oloramp: `boundary_dnl` | Largest boundary step after slope trim, with buffer and string offsets from the mismatch run | at most 2.5 LSB | model | 3.641 (worst of 20) | 3 (worst of 20) | 3.266 (worst of 20) | 3.734 (worst of 20) |
 | oloramp: `monotonic` | 1 when every code of a full input sweep is at least the code before it | at least 1 | model | 1 (worst of 20) | 1 (worst of 20) | 1 (worst of 20) | 1 (worst of 20) |
-| oloramp: `inl_stretch` (stretch) | Endpoint INL over a full sweep with boundary steps left uncorrected | at most 1.5 LSB | model | 3.588 (worst of 20) | 3.763 (worst of 20) | 3.31 (worst of 20) | 4.031 (worst of 20) |
+| oloramp: `inl_stretch` (stretch) | Endpoint INL over a full sweep with boundary steps left uncorrected | at most 1.5 LSB | model | 3.574 (worst of 20) | 3.601 (worst of 20) | 2.512 (worst of 20) | 3.713 (worst of 20) |
 | oloramp: `agreement` | Largest code difference between the model and the transistor channel on the five-column line | at most 1 LSB | model against transistors | 1 | n/a | n/a | n/a |
 | oloramp: `logic_bench` | Failed checks of the self-checking bench around the model | at most 0 | RTL in Icarus | 0 | n/a | n/a | n/a |
 | oloramp: `logic_reset` | Outputs still unknown after reset | at most 0 | RTL in Icarus | 0 | n/a | n/a | n/a |
-| oloramp: `setup_slack` | Worst setup slack at the slow corner with a 5% derate | at least 0 ns | sky130_fd_sc_hd flow | 11.58 | n/a | n/a | n/a |
-| oloramp: `hold_slack` | Worst hold slack at the fast corner with a 5% derate | at least 0 ns | sky130_fd_sc_hd flow | 0.123 | n/a | n/a | n/a |
+| oloramp: `setup_slack` | Worst setup slack at the slow corner with a 5% derate | at least 0 ns | sky130_fd_sc_hd flow | 10.51 | n/a | n/a | n/a |
+| oloramp: `hold_slack` | Worst hold slack at the fast corner with a 5% derate | at least 0 ns | sky130_fd_sc_hd flow | 0.122 | n/a | n/a | n/a |
 | oloramp: `routing` | Violations left after detailed routing | at most 0 | sky130_fd_sc_hd flow | 0 | n/a | n/a | n/a |
 | oloramp: `boundary_decisions` (project row) | Coarse decisions that pick the wrong segment, pixel 3 LSB either side of each boundary, preamp offset at plus and minus three sigma | at most 0 | extracted column | 0 | 0 | 0 | 0 |
 | oloramp: `coarse_fine_gap` (project row) | Largest distance between a column's threshold at the coarse strobe that decides a boundary and its own fine threshold, pixel within 1 LSB of each boundary, preamp offset at plus and minus three sigma | at most 0.5 LSB | extracted column | 0.5645 | 1.262 | 0.6844 | 0.46 |
 | oloramp: `first_code_error` (project row) | Largest distance between a column's threshold at the first fine strobe and its own fine threshold, the error in the width of each segment's first code, same columns | at most 0.5 LSB | extracted column | 0.5575 | 1.457 | 1.649 | 0.3415 |
-| oloramp: `noise_every_decision` (project row) | Input-referred noise estimate at 85 C, the worst of the decisions on each of the four buses with the generator held and running, with the auto-zero samples | at most 450 uV rms, at temp 85 | extracted column, other blocks schematic | 381 (temp=85) | 356.2 (temp=85) | 356.2 (temp=85) | 419.8 (temp=85) |
-| oloramp: `boundary_steps_nominal` (project row) | Largest boundary step after slope trim on nominal devices | at most 2.5 LSB | model | 0.4062 | n/a | n/a | n/a |
+| oloramp: `noise_every_decision` (project row) | Input-referred noise estimate at 85 C, the worst of the decisions on each of the four buses with the generator held and running, with the auto-zero samples | at most 450 uV rms, at temp 85 | extracted column, other blocks schematic | 380.9 (temp=85) | 356.1 (temp=85) | 356.1 (temp=85) | 419.5 (temp=85) |
+| oloramp: `boundary_steps_nominal` (project row) | Largest boundary step after slope trim on nominal devices | at most 2.5 LSB | model | 0.5156 | n/a | n/a | n/a |
 | column: `offset` | Residual comparator offset after auto-zero, referred to the pixel input, sigma over a fixed-seed mismatch run on the drawn and extracted column | sigma at most 1 mV | extracted column | 0.7742 (sigma of 30 samples) | no figure | no figure | no figure |
 
 | Row | Corner | Samples | Worst | Mean | Sigma (n-1) | Samples within the limit |
 |---|---|---|---|---|---|---|
-| oloramp: `boundary_dnl` | tt | 20 of 20 | 3.547 | 1.601 | 0.7287 | 17 of 20 |
-| oloramp: `boundary_dnl` | ss_cold | 20 of 20 | 3.281 | 1.472 | 0.7118 | 18 of 20 |
-| oloramp: `boundary_dnl` | ss_hot | 20 of 20 | 3.281 | 1.777 | 0.6226 | 17 of 20 |
-| oloramp: `boundary_dnl` | ff_hot | 20 of 20 | 3.516 | 1.818 | 0.7501 | 17 of 20 |
+| oloramp: `boundary_dnl` | tt | 20 of 20 | 3.641 | 1.638 | 0.7378 | 17 of 20 |
+| oloramp: `boundary_dnl` | ss_cold | 20 of 20 | 3 | 1.464 | 0.652 | 18 of 20 |
+| oloramp: `boundary_dnl` | ss_hot | 20 of 20 | 3.266 | 1.808 | 0.6492 | 17 of 20 |
+| oloramp: `boundary_dnl` | ff_hot | 20 of 20 | 3.734 | 1.824 | 0.7183 | 17 of 20 |
 | oloramp: `monotonic` | tt | 20 of 20 | 1 | 1 | 0 | 20 of 20 |
 | oloramp: `monotonic` | ss_cold | 20 of 20 | 1 | 1 | 0 | 20 of 20 |
 | oloramp: `monotonic` | ss_hot | 20 of 20 | 1 | 1 | 0 | 20 of 20 |
 | oloramp: `monotonic` | ff_hot | 20 of 20 | 1 | 1 | 0 | 20 of 20 |
-| oloramp: `inl_stretch` (stretch) | tt | 20 of 20 | 3.588 | 2.022 | 0.5803 | 4 of 20 |
-| oloramp: `inl_stretch` (stretch) | ss_cold | 20 of 20 | 3.763 | 2.071 | 0.6554 | 3 of 20 |
-| oloramp: `inl_stretch` (stretch) | ss_hot | 20 of 20 | 3.31 | 2.429 | 0.4227 | 0 of 20 |
-| oloramp: `inl_stretch` (stretch) | ff_hot | 20 of 20 | 4.031 | 2.255 | 0.6857 | 1 of 20 |
-
-The codes of the five channel levels at each corner, and the transfer of the model, are in the
-README and in the plots below.
+| oloramp: `inl_stretch` (stretch) | tt | 20 of 20 | 3.574 | 1.43 | 0.6417 | 14 of 20 |
+| oloramp: `inl_stretch` (stretch) | ss_cold | 20 of 20 | 3.601 | 1.641 | 0.6275 | 8 of 20 |
+| oloramp: `inl_stretch` (stretch) | ss_hot | 20 of 20 | 2.512 | 1.903 | 0.4524 | 5 of 20 |
+| oloramp: `inl_stretch` (stretch) | ff_hot | 20 of 20 | 3.713 | 1.689 | 0.6472 | 10 of 20 |
 
 ## Column current and logic power
 
@@ -246,11 +247,11 @@ scale with the number of columns.
 | Part | Figure at tt | Source |
 |---|---|---|
 | Analog column, mean supply current over a line | 3.57 uA (6.4 uW at 1.8 V) | channel testbench, largest of five columns, extracted column |
-| Control block, power per column | 2.88 uW at 10 MHz | flow testbench, routed bank of 32 columns on sky130_fd_sc_hd |
+| Control block, power per column | 2.84 uW at 10 MHz | flow testbench, routed bank of 32 columns on sky130_fd_sc_hd |
 
 The column figure is the channel testbench's column_current_ua and the logic figure the flow
 testbench's logic_power_uw_per_column, from OpenROAD's power report at the typical Liberty
-corner with one line of the logic testbench's switching activity, both in the same CI run. The
+corner with one line of the logic testbench's switching activity, the first from the CI run and the second from the hand run of the flow on the constraints as they now stand. The
 logic's aim was under 1 uW a column; the clock tree's buffers take about a third of it.
 
 ## Not met
@@ -264,13 +265,11 @@ from the same CI run.
   Two latch changes took it to 3.20 uA and were taken back, because the agreement row failed
   with them; the attempts are in `doc/column_current.rst` and `doc/design_failures.rst`. The
   stretch row of 1.5 uA is not met either.
-- The largest boundary step after trim is 3.55 LSB at tt, 3.52 at ff_hot and 3.28 at ss_hot and
-  ss_cold over 20 samples each, against 2.5 LSB, with 11 samples of 80 over (model). The samples
-  are new draws since the string changed; over 60 samples at tt, 4 are over both before and
-  after the change. The ramp buffers have 0.47 to 0.86 mV of offset sigma against the plan's
-  0.35 mV, and the slope spreads over the samples with the corners near the ends of the trim
+- The largest boundary step after trim is 3.73 LSB at ff_hot, 3.64 at tt, 3.27 at ss_hot and
+  3.00 at ss_cold over 20 samples each, against 2.5 LSB, with 11 samples of 80 over (model). The
+  ramp buffers have 0.47 to 0.86 mV of offset sigma against the plan's 0.35 mV, and the slope spreads over the samples with the corners near the ends of the trim
   range. Five attempts are recorded in `doc/design_failures.rst`. The stretch row on INL with the
-  steps uncorrected (1.5 LSB) is not met either, at 3.3 to 4.0 LSB worst.
+  steps uncorrected (1.5 LSB) is not met either, at 2.5 to 3.7 LSB worst.
 - A column's coarse threshold sits up to 1.26 LSB (ss_cold) from its own fine threshold and its
   first fine strobe up to 1.65 LSB (ss_hot), against 0.5 LSB, with the preamp pair at three
   sigma (boundary testbench, extracted column). The auto-zero leaves about 7% of the first
@@ -280,8 +279,6 @@ from the same CI run.
   `doc/design_failures.rst`.
 - Conversion takes 267 counts from the first coarse strobe against 264, and the segment pick
   misses its 8 counts (see the line timing above).
-- The clean-clone CI run is over its 30 minutes on 8 cores and its 180 core-minutes (figures in
-  the README).
 
 ## Plots
 
@@ -290,7 +287,7 @@ from the same CI run.
 ![Transfer and DNL of the real-number model at tt on nominal devices](model_transfer_tt.png)
 
 This plot is from the real-number model at tt on nominal devices, in the clean-clone CI run of
-commit 84fbe85 (the model run of the row boundary_steps_nominal, with its parameters from the
+commit 3869c82 (the model run of the row boundary_steps_nominal, with its parameters from the
 schematic generator and the extracted column). It is drawn by
 
     python3 doc/plot_transfer.py build/signoff/oloramp/spec/model/tt/model_sweep.txt doc/model_transfer_tt.png TITLE
@@ -301,18 +298,17 @@ mark the three segment boundaries.
 
 Note that the DNL of a single code at a boundary is not the boundary step of the boundary_dnl
 row, which compares the codes 8 either side of the boundary net of the local code widths. In
-this run the last code of each segment is wide and the first of the next narrow (DNL +1.24 and
--1.00 at codes 255 and 256, +1.36 and -0.88 at 511 and 512, +1.11 and -0.63 at 767 and 768),
-because the comparator's and the buses' lag come to about the 2-count head start, while the
-boundary steps of the same run are at most 0.41 LSB. This is not repaired yet
-(`doc/design_failures.rst`).
+this run the codes beside each boundary are within 0.5 LSB of the mean width (DNL +0.25 and
+0.00 at codes 255 and 256, +0.50 and +0.13 at 511 and 512, +0.13 and +0.38 at 767 and 768),
+because the ramp leads the strobes by about one count past the comparator's and the buses' lag,
+and the boundary steps of the same run are at most 0.52 LSB.
 
 ### Buses over a line (extracted column, schematic generator)
 
 ![Buses, pixels and X of every column over the trim line and the judged line at tt](channel_tt.png)
 
 This plot is from the channel testbench's table at tt in the clean-clone CI run of commit
-84fbe85, with every column extracted and the ramp generator as its transistor schematic.
+3869c82, with every column extracted and the ramp generator as its transistor schematic.
 
 ### Layout
 

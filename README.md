@@ -31,10 +31,8 @@ specification's 264 (see `doc/line_timing.rst`). The datasheet is `doc/datasheet
 
 ## Results
 
-Every figure below comes from one run, the `.ci/run` of commit 3869c82 on a clean clone with
-an empty HOME and `../shared` beside it read-only (2026-12-23), except the flow's figures (setup
-and hold slack, routing and logic power), which are from the flow bench run by hand on the
-constraints as they now stand (below). It runs `signoff run` on
+Every figure below comes from one run, the `.ci/run` of commit 457d451 on a clean clone with
+an empty HOME and `../shared` beside it read-only (2026-12-23). It runs `signoff run` on
 `signoff/column.toml`, which ended `SIGNOFF PASS`, and on `signoff/oloramp.toml` at the four
 corners of the specification (tt 1.80 V 27 C, ss_cold 1.62 V -20 C, ss_hot 1.62 V 85 C, ff_hot
 1.98 V 85 C), which ended `SIGNOFF OPEN` with every failure on `signoff/pending`. Every column in
@@ -127,8 +125,8 @@ offset-corners`) is 1.000 mV and at least 1.142 mV against 1.0 mV, with one ss_c
 beyond the -5.0 mV start of the sweep. The column current of 3.57 uA at tt is over the 3 uA row.
 Each of these is on `signoff/pending` or in `doc/design_failures.rst`.
 
-The plot below is from the channel bench's table at tt in the same CI run (extracted columns,
-schematic ramp generator), drawn by `python3 doc/plot_channel.py CHANNEL_DAT doc/channel_tt.png
+The plot below is from the channel bench's table at tt in the CI run of 3869c82, whose channel
+figures are the same as above (extracted columns, schematic ramp generator), drawn by `python3 doc/plot_channel.py CHANNEL_DAT doc/channel_tt.png
 TITLE`; the model's transfer and DNL are in the datasheet. Both scripts need matplotlib.
 
 ![Buses, pixels and X of every column over the trim line and the judged line at tt](doc/channel_tt.png)
@@ -230,15 +228,15 @@ ngspice 45 with d_cosim and Icarus Verilog 13, xschem, Magic and KLayout, Yosys 
 OpenROAD-flow-scripts under `FLOW_HOME`, the sky130A kit under `PDK_ROOT`, Python 3 with pytest,
 and `signoff`. The plot scripts in `doc/` also need matplotlib, which CI does not install.
 
-The `.ci/run` above took 989 s of wall time on an 8-core machine and 112 core-minutes of CPU
-(6594 s user, 103 s system), inside the 30 minutes and 180 core-minutes that the project holds
-CI to. On two cores the same work would take at least 56 minutes, under the 120 minutes after
-which a CI run does not land. The channel bench's four corners took 442 to 481 s of analysis
+The `.ci/run` above took 926 s of wall time on an 8-core machine and 104 core-minutes of CPU
+(6113 s user, 101 s system), inside the 30 minutes and 180 core-minutes that the project holds
+CI to. On two cores the same work would take at least 52 minutes, under the 120 minutes after
+which a CI run does not land. The channel bench's four corners took 317 to 344 s of analysis
 each. The run of 84fbe85 took 2266 s and 268 core-minutes, with 19 to 20 minutes a channel
-corner, but that drop is the machine and not the design: the channel bench on the circuit of
-45d744d, run by `signoff sim` four corners at a time on the machine of this run, took 499 to 532
-s of analysis a corner. The boundary bench's threshold columns, the model bench's 81 runs, the
-agreement bench (its block runs and a transistor line), the flow of a 32-column bank and the
-noise bench's eight decision states a corner come on top of the channel bench.
+corner, but that drop is the machine and not the design: with eight channel runs at once on the
+machine of this run, the circuit of 45d744d took 454 to 516 s of analysis a corner and the
+circuit as it now stands 440 to 532 s. The boundary bench's threshold columns, the model bench's
+81 runs, the agreement bench (its block runs and a transistor line), the flow of a 32-column
+bank and the noise bench's eight decision states a corner come on top of the channel bench.
 A looser charge tolerance in the channel bench took a third off its time but moved its codes by
 up to 2 LSB, so it was not taken; the attempts are in `doc/design_failures.rst`.

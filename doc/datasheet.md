@@ -117,10 +117,9 @@ that the stability testbench can open every loop at a gate.
 Strobes come at rising clock edges, and each decision is sampled at the falling edge half a
 count later, where the mux also switches. EQ changes on both edges. Lines follow each other
 with no gap. In the channel testbench's judged line (extracted columns, schematic generator) the comparator
-outputs follow their strobe edge by at most 8.6 ns at tt, 35.6 ns at ss_cold, 16.4 ns at ss_hot and 5.3 ns at ff_hot
-(CI run of 3869c82). The control block's constraints take 36 ns for them, and the flow then
-gives 9.86 ns of setup slack at the slow corner with a 5% derate (flow testbench run by hand on
-those constraints). A level nearer a
+outputs follow their strobe edge by at most 8.6 ns at tt, 35.6 ns at ss_cold, 16.4 ns at ss_hot and 5.3 ns at ff_hot.
+The control block's constraints take 36 ns for them, and the flow then gives 9.86 ns of setup
+slack at the slow corner with a 5% derate (both from the CI run of 457d451). A level nearer a
 comparator's threshold decides later than these, into the rest of the half count.
 
 | Count | Phase | What happens |
@@ -175,10 +174,8 @@ in `doc/crossings.rst`.
 
 ## Results over corners and mismatch
 
-Every figure in this section is from one run, the clean-clone `.ci/run` of commit 3869c82
-(2026-12-23). Its flow rows were run with 35 ns for the comparators in the constraints; on the
-constraints as they now stand (36 ns) the flow testbench, run by hand, gives 9.86 ns of setup
-slack, 0.131 ns of hold slack, no routing violation and 2.84 uW a column.
+Every figure in this section is from one run, the clean-clone `.ci/run` of commit 457d451
+(2026-12-23).
 The two tables below were generated from that run's spec/values.csv files by
 
     python3 doc/datasheet_tables.py build/signoff/oloramp/spec/values.csv column=build/signoff/column/spec/values.csv
@@ -214,8 +211,8 @@ Figures from build/signoff/oloramp/spec/values.csv (oloramp), build/signoff/colu
 | oloramp: `agreement` | Largest code difference between the model and the transistor channel on the five-column line | at most 1 LSB | model against transistors | 1 | n/a | n/a | n/a |
 | oloramp: `logic_bench` | Failed checks of the self-checking bench around the model | at most 0 | RTL in Icarus | 0 | n/a | n/a | n/a |
 | oloramp: `logic_reset` | Outputs still unknown after reset | at most 0 | RTL in Icarus | 0 | n/a | n/a | n/a |
-| oloramp: `setup_slack` | Worst setup slack at the slow corner with a 5% derate | at least 0 ns | sky130_fd_sc_hd flow | 10.51 | n/a | n/a | n/a |
-| oloramp: `hold_slack` | Worst hold slack at the fast corner with a 5% derate | at least 0 ns | sky130_fd_sc_hd flow | 0.122 | n/a | n/a | n/a |
+| oloramp: `setup_slack` | Worst setup slack at the slow corner with a 5% derate | at least 0 ns | sky130_fd_sc_hd flow | 9.859 | n/a | n/a | n/a |
+| oloramp: `hold_slack` | Worst hold slack at the fast corner with a 5% derate | at least 0 ns | sky130_fd_sc_hd flow | 0.131 | n/a | n/a | n/a |
 | oloramp: `routing` | Violations left after detailed routing | at most 0 | sky130_fd_sc_hd flow | 0 | n/a | n/a | n/a |
 | oloramp: `boundary_decisions` (project row) | Coarse decisions that pick the wrong segment, pixel 3 LSB either side of each boundary, preamp offset at plus and minus three sigma | at most 0 | extracted column | 0 | 0 | 0 | 0 |
 | oloramp: `coarse_fine_gap` (project row) | Largest distance between a column's threshold at the coarse strobe that decides a boundary and its own fine threshold, pixel within 1 LSB of each boundary, preamp offset at plus and minus three sigma | at most 0.5 LSB | extracted column | 0.5645 | 1.262 | 0.6844 | 0.46 |
@@ -251,7 +248,7 @@ scale with the number of columns.
 
 The column figure is the channel testbench's column_current_ua and the logic figure the flow
 testbench's logic_power_uw_per_column, from OpenROAD's power report at the typical Liberty
-corner with one line of the logic testbench's switching activity, the first from the CI run and the second from the hand run of the flow on the constraints as they now stand. The
+corner with one line of the logic testbench's switching activity, both in the same CI run. The
 logic's aim was under 1 uW a column; the clock tree's buffers take about a third of it.
 
 ## Not met
@@ -287,7 +284,8 @@ from the same CI run.
 ![Transfer and DNL of the real-number model at tt on nominal devices](model_transfer_tt.png)
 
 This plot is from the real-number model at tt on nominal devices, in the clean-clone CI run of
-commit 3869c82 (the model run of the row boundary_steps_nominal, with its parameters from the
+commit 3869c82 (the same figures as the run of 457d451, whose only change is the flow's
+constraints; the model run of the row boundary_steps_nominal, with its parameters from the
 schematic generator and the extracted column). It is drawn by
 
     python3 doc/plot_transfer.py build/signoff/oloramp/spec/model/tt/model_sweep.txt doc/model_transfer_tt.png TITLE
@@ -308,7 +306,8 @@ and the boundary steps of the same run are at most 0.52 LSB.
 ![Buses, pixels and X of every column over the trim line and the judged line at tt](channel_tt.png)
 
 This plot is from the channel testbench's table at tt in the clean-clone CI run of commit
-3869c82, with every column extracted and the ramp generator as its transistor schematic.
+3869c82 (the channel's figures are the same in the run of 457d451), with every column extracted
+and the ramp generator as its transistor schematic.
 
 ### Layout
 

@@ -183,9 +183,9 @@ module mrss_bench #(
     end
   endtask
 
-  // Both coarse decisions are held from the first strobe to the mux switch
-  // after the second: crossed sends a column to the lower half, and then to
-  // the lower segment of that half.
+  // Both coarse decisions are forced from the first strobe to the count after
+  // the second: crossed sends a column to the lower half, and then to the
+  // lower segment of that half.
   task automatic force_segments();
     at_count(FIRST_COUNT - 1);
     for (int column = 0; column < COLUMNS; column++) begin

@@ -19,7 +19,7 @@ Ramp generator
 
 Run: ``signoff sim benches/crossings.toml stability startup trim --corner
 ss_cold_passives_low,ff_hot_low_supply,ff_hot_passives_high -j 3``, with the string's sink held
-at 5/8 VREF across its own resistor by a fast loop.
+at 5/8 VREF across a copy of a segment by a fast loop, on commit 3869c82.
 
 .. list-table::
    :header-rows: 1
@@ -31,24 +31,24 @@ at 5/8 VREF across its own resistor by a fast loop.
      - ff_hot_passives_high
    * - buffer phase margin (deg)
      - at least 55
-     - 69.8
-     - 64.4
+     - 69.9
+     - 64.5
      - 80.7
    * - loop phase margin (deg), least of the other loops
      - at least 55
-     - 56.4 (held integrator)
-     - 58.7 (held integrator)
+     - 56.9 (held integrator)
+     - 59.0 (held integrator)
      - 66.5 (string sink)
    * - string sink loop phase margin (deg)
      - at least 55
      - 70.1
-     - 71.1
+     - 71.0
      - 66.5
    * - trim span error (LSB), at code
      - at most 0.5
-     - 0.05 (67)
-     - 0.09 (49)
-     - 0.10 (179)
+     - 0.19 (63)
+     - 0.09 (45)
+     - 0.04 (174)
    * - start-up settling (us)
      - at most 20
      - 8.90
@@ -56,7 +56,7 @@ at 5/8 VREF across its own resistor by a fast loop.
      - 6.38
 
 Every loop, the trim and start-up hold at the three crossings. The held integrator has the least
-margin, 56.4 degrees with slow devices and low capacitors, where its integrating capacitor is
+margin, 56.9 degrees with slow devices and low capacitors, where its integrating capacitor is
 smallest against the output pole. The start-up bench holds the generator and one column, on the
 extracted column as drawn by ``make layout``.
 

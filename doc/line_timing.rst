@@ -148,12 +148,12 @@ the first code taking everything below. The integrator starts D = 3 counts befor
 opens, so that e is about one count and the first and last codes of each segment are one LSB
 wide. The same lead lets a sweep cross levels up to e - 1 above the end of its segment, and a
 level that the coarse search sends to the lower segment reads that segment's end code, one or
-two codes under the endpoint line. The lag spreads from about 1 count at ff_hot to 2.6 at
-ss_hot, so e runs from about 2 to 0.4 and the first code of a segment is up to 2 LSB wide at
-ff_hot. The channel bench prints each column's lag (``lag_spread_counts`` is the largest
-distance from 2 counts), and each bus at the two coarse strobes (counts 21 and 27) and at the
-first fine strobe (count 32). RAMP2 takes the pixel steps of every column through C_R while X
-floats (counts 13 to 16), and must be back within 0.25 LSB of its held start by the first
-strobe.
+two codes under the endpoint line. The lag spreads from about 1 count at ff_hot to 2.6 at ss_hot
+(channel bench, extracted columns, CI run of 457d451), so e runs from about 2 to 0.4 and the
+first code of a segment is up to 2 LSB wide at ff_hot. The channel bench prints each column's
+lag (``lag_spread_counts`` is the largest distance from 2 counts), and each bus at the two
+coarse strobes (counts 21 and 27) and at the first fine strobe (count 32). RAMP2 takes the pixel
+steps of every column through C_R while X floats (counts 13 to 16), and must be back within 0.25
+LSB of its held start by the first strobe.
 
 Droop of X by leakage, at most 1 pA on C_P over 25.5 us, is 0.13 LSB at the pixel.

@@ -13,7 +13,7 @@ export COLUMNS = 32
 
 # DESIGN
 export VERILOG_FILES = $(PROJECT_DIR)/rtl/mrss_control.sv
-export VERILOG_TOP_PARAMS = COLUMNS $(COLUMNS) HEAD_START 6
+export VERILOG_TOP_PARAMS = COLUMNS $(COLUMNS)
 export VERILOG_DEFINES = -D OPENROAD_CLKGATE
 export SDC_FILE = $(PROJECT_DIR)/flow/constraint.sdc
 export SYNTH_HDL_FRONTEND = slang

@@ -10,7 +10,7 @@ module model_sweep #(parameter int COLUMNS = 64);
   logic [COLUMNS-1:0][3:0] sel;
   logic [COLUMNS-1:0][9:0] code;
 
-  mrss_control #(.COLUMNS(COLUMNS), .HEAD_START(6)) control (
+  mrss_control #(.COLUMNS(COLUMNS)) control (
     .clk, .rst_n, .cmp, .run, .az, .azo, .eq, .strobe, .done, .sel, .code);
 
   channel_model #(.COLUMNS(COLUMNS)) channel (

@@ -4,9 +4,7 @@
 // The Icarus shim of d_cosim carries at most 32 bits a port and hangs on a
 // wider one, so the outputs are split into ports of 32 bits or fewer. Icarus
 // keeps the declaration order, and ngspice sees them as one output list.
-module mrss_cosim #(
-  parameter int HEAD_START = 6
-) (
+module mrss_cosim (
   input  logic [6:0]  pins_in,      // {clk, rst_n, cmp of column 0 to 4}
   output logic [5:0]  control_out,  // {run, az, azo, eq, strobe, done}
   output logic [19:0] select_out,   // sel[3:0] of column 0 to 4
@@ -23,7 +21,7 @@ module mrss_cosim #(
   logic [COLUMNS-1:0][3:0] sel;
   logic [COLUMNS-1:0][9:0] code;
 
-  mrss_control #(.COLUMNS(COLUMNS), .HEAD_START(HEAD_START)) control (
+  mrss_control #(.COLUMNS(COLUMNS)) control (
     .clk(pins_in[6]),
     .rst_n(pins_in[5]),
     .cmp,

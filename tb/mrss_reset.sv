@@ -17,7 +17,7 @@ module mrss_reset #(
   logic [COLUMNS-1:0][3:0] sel;
   logic [COLUMNS-1:0][9:0] code;
 
-  mrss_control #(.COLUMNS(COLUMNS), .HEAD_START(6)) dut (
+  mrss_control #(.COLUMNS(COLUMNS)) dut (
     .clk, .rst_n, .cmp, .run, .az, .azo, .eq, .strobe, .done, .sel, .code
   );
 

@@ -46,14 +46,14 @@ signoff: all
 
 test: all unit signoff
 
-# one channel run at tt, about 30 minutes on one core
+# one channel run at tt, about 25 minutes on one core
 line: all
 	signoff sim signoff/oloramp.toml channel --corner tt --out build/line
 	@grep '^code_line1_' build/line/spec/channel/tt/post.log
 
 # the same line on the real-number model, for any levels in LSB below reset (LEVELS="4.5 513.75");
 # its parameters come from one model bench run at tt, kept in build/line-model
-LEVELS ?= 4.5 511.25 512.75 513.75 1015.5
+LEVELS ?= 4.5 511.25 512.75 513.75 1015.5 513.0 514.5
 MODEL_PARAMETERS := build/line-model/spec/model/tt/model_parameters.txt
 .PHONY: line-model
 line-model: $(MODEL_PARAMETERS)
@@ -70,6 +70,16 @@ offset-corners: all
 	@status=0; for corner in ss_hot ss_cold; do \
 	  signoff sim signoff/oloramp.toml offset --corner $$corner --samples 30 --out build/offset-$$corner || status=1; \
 	done; exit $$status
+
+# the channel bench at half its largest step (1 ns) and a tenth of its Newton tolerance (1e-5),
+# at ff_hot and at ff_hot with 1.62 V, outside CI; about 50 minutes a corner
+.PHONY: half-step
+half-step: all
+	@mkdir -p build/half_step
+	sed -e 's/^\.param max_step=2n$$/.param max_step=1n/' -e 's/^\.option reltol=1e-4$$/.option reltol=1e-5/' \
+	  -e 's|\.\./spice/|../../spice/|' benches/channel.sp > build/half_step/channel.sp
+	@test "$$(grep -c -e '^\.param max_step=1n$$' -e '^\.option reltol=1e-5$$' build/half_step/channel.sp)" = 2
+	signoff sim benches/half_step.toml channel --corner ff_hot,ff_hot_low_supply --out build/half-step
 
 # block benches at the crossings of the operating ranges, outside CI
 .PHONY: crossings

@@ -1,4 +1,4 @@
-"""Codes of the transistor channel and of the real-number model on the channel bench's five levels."""
+"""Codes of the transistor channel and of the real-number model on the channel bench's levels."""
 
 import os
 import re
@@ -12,7 +12,6 @@ sys.path.insert(0, str(ROOT))
 from benches import measure, model  # noqa: E402
 
 CHANNEL = ROOT / "benches" / "channel.sp"
-COLUMNS = 5
 BITS = 10
 TRIM_BITS = 8
 PERIOD = 100e-9
@@ -26,7 +25,11 @@ class BenchError(Exception):
 
 
 def channel_parts(text):
-    """The channel deck's circuit (everything between its title and its control block) and its five levels."""
+    """The channel deck's circuit (everything between its title and its control block) and a level for each column.
+
+    The circuit must give its transient's largest step as the constant max_step, so that this line
+    runs at the channel deck's own step.
+    """
     lines = text.splitlines()
     if ".control" not in lines:
         raise BenchError(f"{CHANNEL} has no control block")
@@ -34,10 +37,13 @@ def channel_parts(text):
     levels = {}
     for line in circuit:
         if line.startswith(".param"):
-            levels.update({int(index): float(value) for index, value in re.findall(r"\blevel(\d)=(\S+)", line)})
-    if sorted(levels) != list(range(COLUMNS)):
-        raise BenchError(f"{CHANNEL} must set level0 to level{COLUMNS - 1} as plain numbers")
-    return circuit, [levels[index] for index in range(COLUMNS)]
+            levels.update({int(index): float(value) for index, value in re.findall(r"\blevel(\d+)=(\S+)", line)})
+    columns = len([line for line in circuit if re.match(r"xcolumn\d+ ", line)])
+    if not columns or sorted(levels) != list(range(columns)):
+        raise BenchError(f"{CHANNEL} must set level0 to level{columns - 1} as plain numbers, one for each of its {columns} columns")
+    if not any(re.match(r"\.csparam max_step=", line) for line in circuit):
+        raise BenchError(f"{CHANNEL} must give its largest time step as .csparam max_step")
+    return circuit, [levels[index] for index in range(columns)]
 
 
 def set_trim(circuit, code):
@@ -57,16 +63,16 @@ def set_trim(circuit, code):
     return lines
 
 
-def line_deck(header, netlist, circuit, code):
+def line_deck(header, netlist, circuit, code, columns):
     """One line of the channel from reset, at a given trim code, with its codes read two counts into the next."""
     read = (FIRST_COUNT + LINE_COUNTS + READ_COUNTS) * PERIOD
     body = [line.replace("../spice/", f"{ROOT}/spice/").replace("$ROOT", str(ROOT)) for line in set_trim(circuit, code)]
-    bits = [f"code{column}_{bit}" for column in range(COLUMNS) for bit in range(BITS)]
+    bits = [f"code{column}_{bit}" for column in range(columns) for bit in range(BITS)]
     control = [
         ".control",
         "set num_threads=1",
         "save " + " ".join(f"v({name})" for name in bits),
-        f"tran 20n {read + PERIOD:.4g} 0 50n",
+        f"tran 20n {read + PERIOD:.4g} 0 $&max_step",
         *[f"meas tran {name}_volts find v({name}) at={read:.4g}" for name in bits],
         *[f'echo "{name}_volts = $&{name}_volts"' for name in bits],
         ".endc",
@@ -76,10 +82,10 @@ def line_deck(header, netlist, circuit, code):
                       f".include {netlist}", *body, *control]) + "\n"
 
 
-def read_codes(log):
-    """The five codes of a line from the bit levels that the deck prints."""
+def read_codes(log, columns):
+    """The codes of a line's columns from the bit levels that the deck prints."""
     codes = []
-    for column in range(COLUMNS):
+    for column in range(columns):
         bits = []
         for bit in range(BITS):
             values = re.findall(rf"(?m)^code{column}_{bit}_volts = (\S+)\s*$", log)
@@ -110,13 +116,13 @@ def main():
 
     # TRANSISTORS
     deck = folder / "line.sp"
-    deck.write_text(line_deck(header, netlist, circuit, code))
+    deck.write_text(line_deck(header, netlist, circuit, code, len(levels)))
     run = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, capture_output=True, text=True)
     log = run.stdout + run.stderr
     (folder / "line.log").write_text(log)
     if run.returncode != 0 or re.search(r"(?mi)^\s*error", log):
         raise BenchError(f"ngspice failed, see {folder / 'line.log'}")
-    transistor_codes = read_codes(log)
+    transistor_codes = read_codes(log, len(levels))
 
     print(f"trim_code = {code}")
     for column, (level, transistor, modelled) in enumerate(zip(levels, transistor_codes, model_codes)):

@@ -2,6 +2,7 @@
 
 import math
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -11,7 +12,6 @@ from benches import measure  # noqa: E402
 
 COUNTS_PER_LINE = 288
 LSB_VOLTS = 0.25 / 256
-COLUMNS = 5
 BITS = 10
 BUSES = 4
 READ_COUNT = 2  # codes of a line are read this far into the next one
@@ -25,6 +25,14 @@ WINDOW_COUNTS = 256
 # The ramp leads the window by 3 counts, one count more than the lag it is set for, so that the
 # first and last codes of a segment are one LSB wide.
 DESIGN_LAG = 2.0  # counts
+
+
+def column_count(table, prefix):
+    """Columns in the table, by its lines named prefix and a column number from 0 up."""
+    numbers = sorted(int(match.group(1)) for match in (re.fullmatch(rf"{prefix}(\d+)", name) for name in table) if match)
+    if not numbers or numbers != list(range(len(numbers))):
+        raise measure.MeasureError(f"lines {prefix}{numbers} are not numbered from 0 up")
+    return len(numbers)
 
 
 def judged_line(table):
@@ -75,13 +83,14 @@ def figures(table):
     times = measure.column(table, "time")
     start, period, following = judged_line(table)
     supply = measure.column(table, "vdd")
+    columns = column_count(table, "pix")
     found, levels, codes, lags = {}, [], [], {}
 
     def at(name, count):
         return measure.value_at(times, measure.column(table, name), start + count * period)
 
     # CODES AND LEVELS
-    for index in range(COLUMNS):
+    for index in range(columns):
         step = at(f"pix{index}", RESET_COUNT) - at(f"pix{index}", SIGNAL_COUNT)
         levels.append(step / LSB_VOLTS)
         bits = [measure.value_at(times, measure.column(table, f"code{index}_{bit}"), following + READ_COUNT * period) for bit in range(BITS)]
@@ -102,19 +111,19 @@ def figures(table):
     # The charge on X is fixed when auto-zero opens, with C_R on RAMP0 at its held start, so
     # the comparator crosses when the selected bus has risen the pixel's step above that start.
     held = at("ramp0", RESET_COUNT)
-    for index in range(COLUMNS):
+    for index in range(columns):
         segment = codes[index] >> 8
         lag = lag_counts(times, measure.column(table, f"ramp{segment}"), measure.column(table, f"cmp{index}"), supply,
                          held + levels[index] * LSB_VOLTS, start, period)
         if lag is not None:
             lags[index] = lag
             found[f"lag_column{index}"] = lag
-    found["lag_missing_columns"] = COLUMNS - len(lags)
+    found["lag_missing_columns"] = columns - len(lags)
     if lags:
         found["lag_spread_counts"] = max(abs(lag - DESIGN_LAG) for lag in lags.values())
 
     # CURRENTS
-    currents = [measure.mean_from_charge(times, measure.column(table, f"qcolumn{index}"), start, following) * 1e6 for index in range(COLUMNS)]
+    currents = [measure.mean_from_charge(times, measure.column(table, f"qcolumn{index}"), start, following) * 1e6 for index in range(columns)]
     for index, current in enumerate(currents):
         found[f"current_column{index}_ua"] = current
     found["column_current_ua"] = max(currents)
@@ -128,7 +137,7 @@ def falling_edges(times, values, threshold):
     return measure.rising_edges(times, [-value for value in values], -threshold)
 
 
-def decision_delays(table, start, following):
+def decision_delays(table, start, following, columns):
     """Worst delay in ns from a strobe's rising edge to the comparator output's change, per column and over all.
 
     Every change of a comparator output between start and following is timed from the last strobe
@@ -138,7 +147,7 @@ def decision_delays(table, start, following):
     threshold = measure.column(table, "vdd")[-1] / 2
     strobes = measure.rising_edges(times, measure.column(table, "strobe"), threshold)
     found = {}
-    for index in range(COLUMNS):
+    for index in range(columns):
         output = measure.column(table, f"cmp{index}")
         changes = measure.rising_edges(times, output, threshold) + falling_edges(times, output, threshold)
         delays = []
@@ -160,7 +169,7 @@ def main():
     table = measure.read_table(folder / "channel.dat")
     found = figures(table)
     start, _, following = judged_line(table)
-    found.update(decision_delays(measure.read_table(folder / "strobes.dat"), start, following))
+    found.update(decision_delays(measure.read_table(folder / "strobes.dat"), start, following, column_count(table, "pix")))
     for name, value in found.items():
         print(f"{name} = {value:.6g}")
 

@@ -10,13 +10,14 @@ import matplotlib.pyplot as plt  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from benches import measure  # noqa: E402
+from benches import channel_figures, measure  # noqa: E402
 
 
 def main():
     if len(sys.argv) != 4:
         raise SystemExit("usage: plot_channel.py CHANNEL_DAT OUTPUT_PNG TITLE")
     table = measure.read_table(sys.argv[1])
+    columns = channel_figures.column_count(table, "pix")
     times = [time * 1e6 for time in table["time"]]
     figure, (buses, pixels, summing) = plt.subplots(3, 1, sharex=True, figsize=(7, 6.5), dpi=90)
 
@@ -26,17 +27,17 @@ def main():
     buses.legend(loc="upper left", fontsize=7, ncol=4)
     buses.grid(alpha=0.3)
 
-    for column in range(5):
+    for column in range(columns):
         pixels.plot(times, table[f"pix{column}"], label=f"PIX{column}", linewidth=1)
     pixels.set_ylabel("pixel (V)")
-    pixels.legend(loc="lower left", fontsize=7, ncol=5)
+    pixels.legend(loc="lower left", fontsize=7, ncol=columns)
     pixels.grid(alpha=0.3)
 
-    for column in range(5):
+    for column in range(columns):
         summing.plot(times, table[f"x{column}"], label=f"X{column}", linewidth=1)
     summing.set_ylabel("X (V)")
     summing.set_xlabel("time (us)")
-    summing.legend(loc="lower left", fontsize=7, ncol=5)
+    summing.legend(loc="lower left", fontsize=7, ncol=columns)
     summing.grid(alpha=0.3)
 
     figure.suptitle(sys.argv[3], fontsize=10)

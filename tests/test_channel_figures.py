@@ -50,7 +50,7 @@ def synthetic_run(codes=CODES, levels=LEVELS, delays=(1.2,) * 5, lines=2, read_c
     total = FIRST + lines * line + read_counts
     times = [n * PERIOD / 4 for n in range(4 * total + 1)]
     table = {"time": times, "vdd": [], "az_logic": [], "qramp": []}
-    for index in range(5):
+    for index in range(len(levels)):
         table[f"pix{index}"], table[f"cmp{index}"], table[f"qcolumn{index}"] = [], [], []
         for bit in range(10):
             table[f"code{index}_{bit}"] = []
@@ -59,19 +59,19 @@ def synthetic_run(codes=CODES, levels=LEVELS, delays=(1.2,) * 5, lines=2, read_c
 
     crossings = [RAMP_START + level - 256 * (code >> 8) for level, code in zip(levels, codes)]
 
-    charges = [0.0] * 5
+    charges = [0.0] * len(levels)
     for time in times:
         count = round(time / PERIOD, 6) - FIRST
         number, within = int(count // line), count % line
         table["vdd"].append(supply)
         table["az_logic"].append(0.5 if within == 0 else 1.0 if 0 < within < 11 and count >= 0 else 0.0)
-        for index in range(5):
+        for index in range(len(levels)):
             table[f"qcolumn{index}"].append(charges[index])
             charges[index] += column_amps[index] * (1.5 if within < 144 else 0.5) * PERIOD / 4
         table["qramp"].append(ramp_amps * time)
         for ramp in range(4):
             table[f"ramp{ramp}"].append(bus(ramp, within))
-        for index in range(5):
+        for index in range(len(levels)):
             table[f"pix{index}"].append(pixel(max(count, 0), levels[index]))
             shown = codes[index] if number >= 2 else 0
             for bit in range(10):
@@ -200,7 +200,7 @@ def strobe_table(delays, strobe_counts=(21, 27, 40), step=0.5e-9, supply=1.8, la
 
 
 def test_decision_delay_is_timed_from_the_last_strobe_edge():
-    found = channel_figures.decision_delays(strobe_table([12, 40, 5, 7, 9]), 0, 60 * PERIOD)
+    found = channel_figures.decision_delays(strobe_table([12, 40, 5, 7, 9]), 0, 60 * PERIOD, 5)
     assert found["decision_delay_column0_ns"] == pytest.approx(12, abs=0.6)
     assert found["decision_delay_column1_ns"] == pytest.approx(40, abs=0.6)
     assert found["decision_delay_ns"] == pytest.approx(40, abs=0.6)
@@ -208,17 +208,17 @@ def test_decision_delay_is_timed_from_the_last_strobe_edge():
 
 def test_the_worst_decision_delay_wins_in_either_order():
     for delays in ([43, 6, 6, 6, 6], [6, 6, 6, 6, 43]):
-        assert channel_figures.decision_delays(strobe_table(delays), 0, 60 * PERIOD)["decision_delay_ns"] == pytest.approx(43, abs=0.6)
+        assert channel_figures.decision_delays(strobe_table(delays), 0, 60 * PERIOD, 5)["decision_delay_ns"] == pytest.approx(43, abs=0.6)
 
 
 def test_a_falling_output_is_timed_too():
     table = strobe_table([5, 5, 5, 5, 5], late=45.3 * PERIOD)
-    found = channel_figures.decision_delays(table, 0, 60 * PERIOD)
+    found = channel_figures.decision_delays(table, 0, 60 * PERIOD, 5)
     assert found["decision_delay_column0_ns"] == pytest.approx((45.3 - 40.01) * 100, abs=0.6)
 
 
 def test_changes_outside_the_judged_line_are_left_out():
-    found = channel_figures.decision_delays(strobe_table([12, 40, 5, 7, 9]), 25 * PERIOD, 60 * PERIOD)
+    found = channel_figures.decision_delays(strobe_table([12, 40, 5, 7, 9]), 25 * PERIOD, 60 * PERIOD, 5)
     assert "decision_delay_column0_ns" not in found
     assert found["decision_delay_ns"] == pytest.approx(40, abs=0.6)
 
@@ -227,10 +227,30 @@ def test_a_change_before_any_strobe_or_no_change_fails():
     table = strobe_table([5, 5, 5, 5, 5])
     table["cmp2"] = [1.8 if time >= 3 * PERIOD else 0.0 for time in table["time"]]
     with pytest.raises(measure.MeasureError, match="before any strobe"):
-        channel_figures.decision_delays(table, 0, 60 * PERIOD)
+        channel_figures.decision_delays(table, 0, 60 * PERIOD, 5)
     with pytest.raises(measure.MeasureError, match="no comparator output"):
-        channel_figures.decision_delays(strobe_table([5, 5, 5, 5, 5]), 50 * PERIOD, 60 * PERIOD)
+        channel_figures.decision_delays(strobe_table([5, 5, 5, 5, 5]), 50 * PERIOD, 60 * PERIOD, 5)
     table = strobe_table([5, 5, 5, 5, 5])
     del table["cmp4"]
     with pytest.raises(measure.MeasureError, match="cmp4"):
-        channel_figures.decision_delays(table, 0, 60 * PERIOD)
+        channel_figures.decision_delays(table, 0, 60 * PERIOD, 5)
+
+
+def test_columns_are_counted_from_their_pixel_lines():
+    assert channel_figures.column_count({"time": [], "pix0": [], "pix1": [], "pix2": [], "pix10": []} | {f"pix{n}": [] for n in range(3, 10)}, "pix") == 11
+    assert channel_figures.column_count(synthetic_run(lines=2, read_counts=3), "pix") == 5
+
+
+def test_a_gap_in_the_column_numbers_or_no_column_fails():
+    with pytest.raises(measure.MeasureError, match="pix"):
+        channel_figures.column_count({"time": [], "pix0": [], "pix2": []}, "pix")
+    with pytest.raises(measure.MeasureError, match="pix"):
+        channel_figures.column_count({"time": [], "ramp0": []}, "pix")
+
+
+def test_seven_columns_give_seven_codes():
+    levels, codes = LEVELS + [513.0, 514.5], CODES + [512, 513]
+    table = synthetic_run(codes=codes, levels=levels, delays=(1.2,) * 7, column_amps=(2e-6,) * 7)
+    found = channel_figures.figures(table)
+    assert found["code_line1_column6"] == 513 and found["input_line1_column5"] == pytest.approx(513.0, abs=1e-6)
+    assert found["lag_missing_columns"] == 0

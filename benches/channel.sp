@@ -16,8 +16,8 @@ Oloramp channel, five columns converting one judged line after a trim line
 
 * NEWTON TOLERANCE
 * X floats through the whole line. At the default relative tolerance each time point left its
-* charge a little off, and over a line at 2 ns X drifted by up to 0.5 mV (1.2 LSB at the pixel),
-* more as the step shrank. At 1e-4 it stays within 40 uV of a run at 1e-5, at 2 ns and at 1 ns.
+* charge a little off, and over a line X drifted by 0.4 mV at 2 ns and 0.5 mV at 1 ns (about 1.2
+* LSB at the pixel). At 1e-4 and 2 ns it stays within 40 uV of runs at 1e-5 at 2 ns and at 1 ns.
 .option reltol=1e-4
 
 * LEVELS

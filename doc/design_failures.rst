@@ -1041,3 +1041,91 @@ No row judges that width. The coarse-to-fine gap itself is unchanged and stays p
 With the new levels the latest comparator output of the judged line at ss_cold follows its
 strobe by 35.6 ns (CI run of 3869c82), past the 35 ns that the constraints took, so they now
 take 36 ns.
+
+Codes at a 2 ns step: the Newton tolerance on X
+-----------------------------------------------
+
+*Runs: ``signoff sim signoff/oloramp.toml channel`` on the circuit of 7a9c000 with seven
+columns (a5b59bc's deck), at the four corners and at ff_hot with 1.62 V, with scratch copies of
+the deck at largest steps of 50, 2 and 1 ns and relative tolerances from 1e-3 to 1e-5, and
+with the levels moved 1.5 LSB beside every boundary; ``agreement`` and ``flow`` on the same
+circuit. Extracted columns, schematic generator.*
+
+With the largest step cut from 50 ns to 2 ns and the signoff options alone (relative tolerance
+1e-3), the codes row failed: 2.50 LSB at ff_hot, 2.76 at ff_hot with 1.62 V and 2.25 at tt, and
+3.00 at ff_hot with a 1 ns step. The failure followed the top code, which sets the endpoint line
+and read 1016 to 1018 against 1014 at 50 ns, while the buses agreed within 3 uV between steps.
+
+The cause was in the simulation, not the circuit. X floats from the opening of AZ to the next
+line, and nothing conducts into it, yet at 1e-3 each time point left its charge a little off
+and the errors added over the 5 x 10^4 points of a line. The column at 511.25, which never
+crosses at ff_hot, ended its sweep with X below a run at 1e-5 and 2 ns by:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Relative tolerance
+     - 50 ns
+     - 2 ns
+     - 1 ns
+   * - 1e-3
+     -
+     - 0.36 mV
+     - 0.54 mV
+   * - 3e-4
+     -
+     - 0.09 mV
+     -
+   * - 1e-4
+     - 0.005 mV
+     - 0.017 mV
+     - 0.17 mV (0.02 mV with vntol 1e-8 and abstol 1e-14)
+   * - 1e-5
+     -
+     - 0
+     - 0.020 mV
+
+0.5 mV at X is 1.2 LSB at the pixel, so late decisions came later, by up to three codes at the
+top. The channel bench now runs at 2 ns with a relative tolerance of 1e-4, which costs about 1.6
+times the solver's time of 1e-3, and ``make half-step`` runs it at 1 ns and 1e-5 outside CI. At
+ff_hot the codes are 3, 511, 511, 512, 1014, 511 and 512 (4.5, 511.25, 512.75, 513.75, 1015.5,
+513.0 and 514.5 LSB) at 1e-4 and at 1e-5 with a 2 ns step, and at 1e-5 with 1 ns the top code
+reads 1015. X at the strobe that decides it stood 18 uV apart between those two runs. The row
+reads 1.26 and 1.50 LSB on them. The 50 ns bench had read the right top code, because fewer
+points carried less error. In the clean-clone CI run of a5b59bc the five channel runs
+took 1215 to 1469 s of analysis, and the whole run 1887 s and 190 core-minutes, over the 30
+minutes and 180 core-minutes that CI is held to (``ci_time`` on ``signoff/pending``).
+
+Converged, the row holds at every corner with margin to spare (2 ns, 1e-4):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Levels
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_hot
+     - ff_hot, 1.62 V
+   * - the bench's seven
+     - 1.25
+     - 1.26
+     - 0.99
+     - 1.26
+     - 1.75
+   * - 4.5, 254.5, 257.5, 513.5, 766.5, 769.5, 1015.5
+     - 1.00
+     - 1.01
+     - 0.99
+     - 1.01
+     - 1.50
+
+What remains beside the 512 boundary is what the row already carried. At ff_hot the coarse
+decision at count 21 flips with X about 0.8 mV lower than the fine strobes do, so 512.75 and
+513.0 go to segment 1 and read its end code, and the 3-count head start against the short lag
+of fast devices makes 513.75 and 514.5 both read 512. Both stay within 1 LSB of the endpoint line there, and coarse_fine_gap stays pending. The
+agreement bench at 2 ns and 1e-4 reads 1 LSB at tt (513.75, 1015.5 and 514.5 one code apart).
+
+With the new levels the latest comparator output at ss_cold followed its strobe by 38.9 ns, and
+by 43.5 ns with the levels beside every boundary, past the 36 ns that the constraints took. They
+now take 44 ns, and the flow gives 3.71 ns of setup slack (was 9.86).

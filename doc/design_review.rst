@@ -488,3 +488,9 @@ trimmed to the middle of the largest and smallest held step.
      - Levels placed from the drawn step; step at 5/8 VREF; head start 3 counts
      - ``channel`` (rows ``codes``, ``codes_typical``); ``agreement``; ``logic`` (never-crossing
        cases)
+   * - 48
+     - At 2 ns the codes row read 3.00 LSB at ff_hot; the default Newton tolerance drained X
+       over a line
+     - high
+     - Channel and agreement at 2 ns, reltol 1e-4; checked at 1 ns, 1e-5
+     - ``channel`` (rows ``codes``, ``codes_low_supply``); ``agreement``; ``make half-step``

@@ -149,7 +149,7 @@ opens, so that e is about one count and the first and last codes of each segment
 wide. The same lead lets a sweep cross levels up to e - 1 above the end of its segment, and a
 level that the coarse search sends to the lower segment reads that segment's end code, one or
 two codes under the endpoint line. The lag spreads from about 1 count at ff_hot to 2.6 at ss_hot
-(channel bench, extracted columns, CI run of 457d451), so e runs from about 2 to 0.4 and the
+(channel bench, extracted columns, CI run of a5b59bc), so e runs from about 2 to 0.4 and the
 first code of a segment is up to 2 LSB wide at ff_hot. The channel bench prints each column's
 lag (``lag_spread_counts`` is the largest distance from 2 counts), and each bus at the two
 coarse strobes (counts 21 and 27) and at the first fine strobe (count 32). RAMP2 takes the pixel

@@ -95,7 +95,7 @@ The first line after reset returns its codes at the start of the second.
 | code[COLUMNS-1:0][9:0] | output | code of each column |
 | done | output | high during count 0 of every line after the first, when the codes of the line before are loaded |
 
-The parameters are COLUMNS (5 in the testbenches) and HEAD_START (6 half counts, so the ramp
+The parameters are COLUMNS (7 in the channel testbench, 5 in the logic testbench and 32 in the flow) and HEAD_START (6 half counts, so the ramp
 starts 3 counts before the window, one count more than the comparator's and buses' lag). Every output reaches the analog cells through a transistor
 driver on VDD.
 
@@ -117,10 +117,11 @@ that the stability testbench can open every loop at a gate.
 Strobes come at rising clock edges, and each decision is sampled at the falling edge half a
 count later, where the mux also switches. EQ changes on both edges. Lines follow each other
 with no gap. In the channel testbench's judged line (extracted columns, schematic generator) the comparator
-outputs follow their strobe edge by at most 8.6 ns at tt, 35.6 ns at ss_cold, 16.4 ns at ss_hot and 5.3 ns at ff_hot.
-The control block's constraints take 36 ns for them, and the flow then gives 9.86 ns of setup
-slack at the slow corner with a 5% derate (both from the CI run of 457d451). A level nearer a
-comparator's threshold decides later than these, into the rest of the half count.
+outputs follow their strobe edge by at most 10.0 ns at tt, 38.9 ns at ss_cold, 17.1 ns at ss_hot and 5.8 ns at ff_hot
+(CI run of a5b59bc). The same line with its levels 1.5 LSB beside every boundary gave 43.5 ns at
+ss_cold (`signoff sim`, outside CI). The control block's constraints take 44 ns for them, and the
+flow then gives 3.71 ns of setup slack at the slow corner with a 5% derate (same CI run). A level
+nearer a comparator's threshold decides later than these, into the rest of the half count.
 
 | Count | Phase | What happens |
 |---|---|---|
@@ -174,7 +175,7 @@ in `doc/crossings.rst`.
 
 ## Results over corners and mismatch
 
-Every figure in this section is from one run, the clean-clone `.ci/run` of commit 457d451
+Every figure in this section is from one run, the clean-clone `.ci/run` of commit a5b59bc
 (2026-12-23).
 The two tables below were generated from that run's spec/values.csv files by
 
@@ -194,10 +195,10 @@ Figures from build/signoff/oloramp/spec/values.csv (oloramp), build/signoff/colu
 
 | Row | Parameter | Limit | Figure from | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|---|---|
-| oloramp: `codes_typical` | Five columns, one line, largest code error after endpoint gain and offset correction | at most 2 LSB | extracted column, other blocks schematic | 1.244 | n/a | n/a | n/a |
-| oloramp: `codes` | Five columns, one line, two levels straddling a segment boundary, largest code error after endpoint gain and offset correction | at most 2 LSB | extracted column, other blocks schematic | 1.244 | 0.7581 | 0.7437 | 1.258 |
-| oloramp: `column_current` | Mean supply current of one column over a whole line | at most 3 uA | extracted column, other blocks schematic | 3.568 | n/a | n/a | n/a |
-| oloramp: `column_current_stretch` (stretch) | Mean supply current of one column over a whole line | at most 1.5 uA | extracted column, other blocks schematic | 3.568 | n/a | n/a | n/a |
+| oloramp: `codes_typical` | Five columns, one line, largest code error after endpoint gain and offset correction | at most 2 LSB | extracted column, other blocks schematic | 1.245 | n/a | n/a | n/a |
+| oloramp: `codes` | Five columns, one line, two levels straddling a segment boundary, largest code error after endpoint gain and offset correction | at most 2 LSB | extracted column, other blocks schematic | 1.245 | 1.261 | 0.9934 | 1.258 |
+| oloramp: `column_current` | Mean supply current of one column over a whole line | at most 3 uA | extracted column, other blocks schematic | 3.584 | n/a | n/a | n/a |
+| oloramp: `column_current_stretch` (stretch) | Mean supply current of one column over a whole line | at most 1.5 uA | extracted column, other blocks schematic | 3.584 | n/a | n/a | n/a |
 | oloramp: `ramp_current` | Mean supply current of the shared ramp generator over a whole line | at most 1000 uA | schematic | 820.5 | n/a | n/a | n/a |
 | oloramp: `offset` | Residual comparator offset after auto-zero, referred to the pixel input, sigma over a fixed-seed mismatch run | sigma at most 1 mV | extracted column | 0.7742 (sigma of 30 samples) | no figure | no figure | no figure |
 | oloramp: `noise` | Input-referred noise including auto-zero kT/C, estimated from .noise at 85 C | at most 450 uV rms, at temp 85 | extracted column, other blocks schematic | 380.9 (temp=85) | 356.1 (temp=85) | 356.1 (temp=85) | 419.5 (temp=85) |
@@ -211,9 +212,10 @@ Figures from build/signoff/oloramp/spec/values.csv (oloramp), build/signoff/colu
 | oloramp: `agreement` | Largest code difference between the model and the transistor channel on the five-column line | at most 1 LSB | model against transistors | 1 | n/a | n/a | n/a |
 | oloramp: `logic_bench` | Failed checks of the self-checking bench around the model | at most 0 | RTL in Icarus | 0 | n/a | n/a | n/a |
 | oloramp: `logic_reset` | Outputs still unknown after reset | at most 0 | RTL in Icarus | 0 | n/a | n/a | n/a |
-| oloramp: `setup_slack` | Worst setup slack at the slow corner with a 5% derate | at least 0 ns | sky130_fd_sc_hd flow | 9.859 | n/a | n/a | n/a |
-| oloramp: `hold_slack` | Worst hold slack at the fast corner with a 5% derate | at least 0 ns | sky130_fd_sc_hd flow | 0.131 | n/a | n/a | n/a |
+| oloramp: `setup_slack` | Worst setup slack at the slow corner with a 5% derate | at least 0 ns | sky130_fd_sc_hd flow | 3.711 | n/a | n/a | n/a |
+| oloramp: `hold_slack` | Worst hold slack at the fast corner with a 5% derate | at least 0 ns | sky130_fd_sc_hd flow | 0.14 | n/a | n/a | n/a |
 | oloramp: `routing` | Violations left after detailed routing | at most 0 | sky130_fd_sc_hd flow | 0 | n/a | n/a | n/a |
+| oloramp: `codes_low_supply` (project row) | The codes row at ff, 85 C and 1.62 V: seven columns, four of them 0.75 to 2.5 LSB above the 512 boundary | at most 2 LSB, at vdd 1.62 | extracted column, other blocks schematic | n/a | n/a | n/a | 1.749 (vdd=1.62) |
 | oloramp: `boundary_decisions` (project row) | Coarse decisions that pick the wrong segment, pixel 3 LSB either side of each boundary, preamp offset at plus and minus three sigma | at most 0 | extracted column | 0 | 0 | 0 | 0 |
 | oloramp: `coarse_fine_gap` (project row) | Largest distance between a column's threshold at the coarse strobe that decides a boundary and its own fine threshold, pixel within 1 LSB of each boundary, preamp offset at plus and minus three sigma | at most 0.5 LSB | extracted column | 0.5645 | 1.262 | 0.6844 | 0.46 |
 | oloramp: `first_code_error` (project row) | Largest distance between a column's threshold at the first fine strobe and its own fine threshold, the error in the width of each segment's first code, same columns | at most 0.5 LSB | extracted column | 0.5575 | 1.457 | 1.649 | 0.3415 |
@@ -243,8 +245,8 @@ scale with the number of columns.
 
 | Part | Figure at tt | Source |
 |---|---|---|
-| Analog column, mean supply current over a line | 3.57 uA (6.4 uW at 1.8 V) | channel testbench, largest of five columns, extracted column |
-| Control block, power per column | 2.84 uW at 10 MHz | flow testbench, routed bank of 32 columns on sky130_fd_sc_hd |
+| Analog column, mean supply current over a line | 3.58 uA (6.5 uW at 1.8 V) | channel testbench, largest of seven columns, extracted column |
+| Control block, power per column | 2.86 uW at 10 MHz | flow testbench, routed bank of 32 columns on sky130_fd_sc_hd |
 
 The column figure is the channel testbench's column_current_ua and the logic figure the flow
 testbench's logic_power_uw_per_column, from OpenROAD's power report at the typical Liberty
@@ -256,7 +258,7 @@ logic's aim was under 1 uW a column; the clock tree's buffers take about a third
 These items stand in `signoff/pending`, and no release is cut while one does. The figures are
 from the same CI run.
 
-- Column current is 3.57 uA at tt on the extracted column against 3 uA, the largest of the five
+- Column current is 3.58 uA at tt on the extracted column against 3 uA, the largest of the seven
   columns. Of this, 1.89 uA is bias and about 1.7 uA is drawn by the latch, its clock and its
   output buffers at the strobe every count, about half of it in charging their drawn wiring.
   Two latch changes took it to 3.20 uA and were taken back, because the agreement row failed
@@ -284,8 +286,8 @@ from the same CI run.
 ![Transfer and DNL of the real-number model at tt on nominal devices](model_transfer_tt.png)
 
 This plot is from the real-number model at tt on nominal devices, in the clean-clone CI run of
-commit 3869c82 (the same figures as the run of 457d451, whose only change is the flow's
-constraints; the model run of the row boundary_steps_nominal, with its parameters from the
+commit 3869c82 (the same figures as the runs of 457d451 and a5b59bc, which did not change the
+model or its blocks; the model run of the row boundary_steps_nominal, with its parameters from the
 schematic generator and the extracted column). It is drawn by
 
     python3 doc/plot_transfer.py build/signoff/oloramp/spec/model/tt/model_sweep.txt doc/model_transfer_tt.png TITLE
@@ -306,8 +308,7 @@ and the boundary steps of the same run are at most 0.52 LSB.
 ![Buses, pixels and X of every column over the trim line and the judged line at tt](channel_tt.png)
 
 This plot is from the channel testbench's table at tt in the clean-clone CI run of commit
-3869c82 (the channel's figures are the same in the run of 457d451), with every column extracted
-and the ramp generator as its transistor schematic.
+a5b59bc, with every column extracted and the ramp generator as its transistor schematic.
 
 ### Layout
 

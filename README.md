@@ -250,8 +250,11 @@ and `signoff`. The plot scripts in `doc/` also need matplotlib, which CI does no
 
 The `.ci/run` above took 1887 s of wall time on an 8-core machine and 190 core-minutes of CPU
 (11319 s user, 109 s system), over the 30 minutes and 180 core-minutes that the project holds
-CI to, so the item stands on `signoff/pending` (ci_time). On two cores the same work would take
-at least 95 minutes, under the 120 minutes after which a CI run does not land. A channel bench run
+CI to, so the item stands on `signoff/pending` (ci_time). The `.ci/run` of a7b7d46, which changes
+only documents, pending rows and one comment, gave the same verdicts and figures in 2032 s and
+220 core-minutes (13042 s user, 133 s system) with the machine to itself, and its channel runs
+took 1376 to 1530 s of analysis. On two cores that work would take at least 110 minutes, under
+the 120 minutes after which a CI run does not land. A channel bench run
 and a flow run outside CI shared the machine for its first 20 and 5 minutes. The channel bench at its 2 ns
 step and 1e-4 tolerance took 1369 to 1469 s of analysis at the four corners and 1215 s at ff_hot
 with 1.62 V, against 317 to 344 s a corner in the run of 457d451 at 50 ns and 1e-3 with five

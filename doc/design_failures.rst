@@ -1087,7 +1087,8 @@ crosses at ff_hot, ended its sweep with X below a run at 1e-5 and 2 ns by:
 
 0.5 mV at X is 1.2 LSB at the pixel, so late decisions came later, by up to three codes at the
 top. The channel bench now runs at 2 ns with a relative tolerance of 1e-4, which costs about 1.6
-times the solver's time of 1e-3, and ``make half-step`` runs it at 1 ns and 1e-5 outside CI. At
+times the solver's time of 1e-3, and ``make half-step`` runs it at 1 ns and 1e-5 outside CI (run once on 794eb43's deck: 1.50
+LSB at ff_hot and 1.24 at ff_hot with 1.62 V). At
 ff_hot the codes are 3, 511, 511, 512, 1014, 511 and 512 (4.5, 511.25, 512.75, 513.75, 1015.5,
 513.0 and 514.5 LSB) at 1e-4 and at 1e-5 with a 2 ns step, and at 1e-5 with 1 ns the top code
 reads 1015. X at the strobe that decides it stood 18 uV apart between those two runs. The row
@@ -1129,3 +1130,13 @@ agreement bench at 2 ns and 1e-4 reads 1 LSB at tt (513.75, 1015.5 and 514.5 one
 With the new levels the latest comparator output at ss_cold followed its strobe by 38.9 ns, and
 by 43.5 ns with the levels beside every boundary, past the 36 ns that the constraints took. They
 now take 44 ns, and the flow gives 3.71 ns of setup slack (was 9.86).
+
+The other decks with X floating (offset, boundary, the model's column runs, comparator) still
+run at the relative tolerance of 1e-3; they were not rerun at 1e-4. Their transients are far
+shorter than a line of fine strobes, but how far each is off has not been measured.
+
+While the deck grew to seven columns, columns 5 and 6 were first wired to column 4's supply
+source, so column 4 read 13.5 uA at ff_hot. The sources are ideal 0 V meters, so only the
+current figures were wrong. The supplies were corrected before the deck was committed. The
+runs at 1e-3 with 2 and 1 ns and the one at 1e-4 with 1 ns and no vntol or abstol ran on the
+first wiring; every other run quoted here is on the corrected deck.

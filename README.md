@@ -95,9 +95,10 @@ The held buses at count 21 put the steps at 249.3 to 250.3 mV, so the 512 bounda
 The bench's transient runs at a largest step of 2 ns with a relative tolerance of 1e-4. With the
 signoff options alone (1e-3) the floating summing node X lost up to 0.5 mV of charge over a
 line, about 1.2 LSB at the pixel, which moved late decisions by up to three codes and failed
-the row (`doc/design_failures.rst`). `make half-step` runs the deck at 1 ns and 1e-5: it read
-1.50 LSB at ff_hot and 1.24 LSB at ff_hot with 1.62 V, with the same codes as above but for the
-top one (1015 at both), whose decision falls where X stood within 20 uV of this run's.
+the row (`doc/design_failures.rst`). `make half-step` runs the deck at 1 ns and 1e-5; run once
+on the deck of 794eb43 outside CI (extracted columns), it read 1.50 LSB at ff_hot and 1.24 LSB
+at ff_hot with 1.62 V, with the same codes as above but for the top one (1015 at both). In scratch
+runs X at the strobe that decides that code stood within 20 uV of the 2 ns runs at 1e-4.
 
 The ramp starts 3 counts before the window. A level that the coarse search sends to the lower
 segment, because the column's coarse threshold lies above its fine threshold (row
@@ -105,7 +106,7 @@ coarse_fine_gap, pending), reads that segment's end code: 512.75 and 513.0 read 
 Against the short lag of fast devices the first code of a segment is then about two LSB wide
 there (513.75 and 514.5 both read 512). Each stays within 1 LSB of the endpoint line. The same
 bench with its levels 1.5 LSB beside every boundary (4.5, 254.5, 257.5, 513.5, 766.5, 769.5 and
-1015.5 LSB), by `signoff sim` outside CI, read 1.00, 1.01, 0.99, 1.01 and 1.50 LSB at tt,
+1015.5 LSB), run by `signoff sim` on a scratch copy of the deck outside CI, read 1.00, 1.01, 0.99, 1.01 and 1.50 LSB at tt,
 ss_cold, ss_hot, ff_hot and ff_hot with 1.62 V.
 
 The comparator outputs follow their strobe edge by at most 10.0 ns at tt, 38.9 ns at ss_cold,

@@ -119,7 +119,8 @@ count later, where the mux also switches. EQ changes on both edges. Lines follow
 with no gap. In the channel testbench's judged line (extracted columns, schematic generator) the comparator
 outputs follow their strobe edge by at most 10.0 ns at tt, 38.9 ns at ss_cold, 17.1 ns at ss_hot and 5.8 ns at ff_hot
 (CI run of a5b59bc). The same line with its levels 1.5 LSB beside every boundary gave 43.5 ns at
-ss_cold (`signoff sim`, outside CI). The control block's constraints take 44 ns for them, and the
+ss_cold (`signoff sim` on a scratch copy of the deck with those levels, extracted columns,
+outside CI). The control block's constraints take 44 ns for them, and the
 flow then gives 3.71 ns of setup slack at the slow corner with a 5% derate (same CI run). A level
 nearer a comparator's threshold decides later than these, into the rest of the half count.
 
